@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile   Builds the sequencer images and cell netlist
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
+IVERILOG := iverilog -g2012 -Wall
+
+# abc writes its scratch files under TMPDIR
+export TMPDIR := /tmp
+
+SYNTH := read_slang rtl/pf_seq.sv; \
+         synth -top pf_seq -flatten; \
+         dfflibmap -liberty $(LIBERTY); \
+         abc -liberty $(LIBERTY); \
+         hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+         opt_clean -purge; \
+         stat -liberty $(LIBERTY); \
+         write_json build/pf_seq.json; \
+         write_verilog -noattr build/pf_seq_gates.v
+
+.PHONY: all seq_sim clean
+
+all: build/pf_seq.vvp build/pf_seq_cells.spice
+
+build:
+	mkdir -p build
+
+# ----------------------------------------------------------------------------
+# Icarus images
+# ----------------------------------------------------------------------------
+
+build/pf_seq.vvp: rtl/pf_seq.sv | build
+	$(IVERILOG) -o $@ $<
+
+build/pf_seq_tb.vvp: rtl/pf_seq.sv rtl/pf_seq_tb.sv | build
+	$(IVERILOG) -o $@ $^
+
+seq_sim:
+	bash benches/seq_sim.sh
+
+# ----------------------------------------------------------------------------
+# Cell netlist
+# ----------------------------------------------------------------------------
+
+build/pf_seq.json: rtl/pf_seq.sv | build
+	yosys -q -l build/pf_seq_synth.log -p '$(SYNTH)'
+
+build/pf_seq_cells.spice: build/pf_seq.json tools/seq_spice.py
+	$(PYTHON) tools/seq_spice.py build/pf_seq.json $(CELLS) $@
+
+clean:
+	rm -f build/pf_seq.vvp build/pf_seq_tb.vvp build/pf_seq.json build/pf_seq_gates.v \
+	      build/pf_seq_synth.log build/pf_seq_cells.spice

@@ -1,0 +1,153 @@
+pf_bias start-up from an enable edge and from supply ramps
+* ----------------------------------------------------------------------------
+* bias_start.sp   pf_bias start-up, enable edge and supply ramps
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+.param tfall = 200n
+.param tedge = 2u
+.param tfast = 10n
+.param tslow = 10u
+.param tread = 100n
+.csparam tedge = {tedge}
+.csparam tfast = {tfast}
+.csparam tslow = {tslow}
+.csparam tread = {tread}
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+xen   en    lna_en mx_en bb_en vdd_en 0 pf_bias
+xfast vdd_f lna_f  mx_f  bb_f  vdd_f  0 pf_bias
+xslow vdd_s lna_s  mx_s  bb_s  vdd_s  0 pf_bias
+
+* ----------------------------------------------------------------------------
+* Supplies and enable
+* ----------------------------------------------------------------------------
+* xen starts enabled, is powered down at tfall and enabled again at tedge.
+* The ramped blocks have EN tied to their own supply.
+vsupply_en vdd_en 0 {vdd}
+ven        en     0 pwl(0 {vdd} {tfall} {vdd} {tfall+1n} 0 {tedge} 0 {tedge+1n} {vdd})
+vsupply_f  vdd_f  0 pwl(0 0 {tfast} {vdd})
+vsupply_s  vdd_s  0 pwl(0 0 {tslow} {vdd})
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+.subckt loads lna mx bb
+xlna lna lna 0 0 sg13_lv_nmos w=2u l=0.13u
+xmx  mx  mx  0 0 sg13_lv_nmos w=1u l=0.13u
+xbb  bb  bb  0 0 sg13_lv_nmos w=2u l=0.5u
+cwlna lna 0 5f
+cwmx  mx  0 5f
+cwbb  bb  0 5f
+.ends
+
+vlna_en lna_en lna_en_load 0
+vmx_en  mx_en  mx_en_load  0
+vbb_en  bb_en  bb_en_load  0
+xload_en   lna_en_load mx_en_load bb_en_load loads
+xload_fast lna_f       mx_f       bb_f       loads
+xload_slow lna_s       mx_s       bb_s       loads
+
+* ----------------------------------------------------------------------------
+* Simulation
+* ----------------------------------------------------------------------------
+* The reference current is the drain current of XM2, which carries the rppd,
+* read from the PSP instance inside the kit subcircuit. Its operating point
+* comes from .op with .nodeset at the running state, never from a start-up
+* transient, so a starved core shows in the ratio. A kick that stays on shows
+* in startup_pct.
+.nodeset v(xen.pg)={vdd-0.6} v(xen.ng)=0.4 v(xen.start)=0
+.options method=gear reltol=1e-4
+
+.save i(vsupply_en) i(vlna_en) i(vmx_en) i(vbb_en)
+.save @n.xen.xm2.nsg13_lv_nmos[ids] @n.xfast.xm2.nsg13_lv_nmos[ids] @n.xslow.xm2.nsg13_lv_nmos[ids]
+.save @n.xen.xmpullup.nsg13_lv_pmos[ids] @n.xfast.xmpullup.nsg13_lv_pmos[ids] @n.xslow.xmpullup.nsg13_lv_pmos[ids]
+.save @n.xen.xmkick.nsg13_lv_nmos[ids] @n.xfast.xmkick.nsg13_lv_nmos[ids] @n.xslow.xmkick.nsg13_lv_nmos[ids]
+
+.control
+op
+let iref_op   = @n.xen.xm2.nsg13_lv_nmos[ids]
+let iref_ua   = 1e6 * iref_op
+let ib_lna_ua = 1e6 * i(vlna_en)
+let ib_mx_ua  = 1e6 * i(vmx_en)
+let ib_bb_ua  = 1e6 * i(vbb_en)
+
+* run a little past the last reading
+let tstop = tslow + tread + 10n
+tran 0.5n $&tstop 0 5n
+
+* reference and start-up branch currents
+let iref_en      = @n.xen.xm2.nsg13_lv_nmos[ids]
+let iref_fast    = @n.xfast.xm2.nsg13_lv_nmos[ids]
+let iref_slow    = @n.xslow.xm2.nsg13_lv_nmos[ids]
+let startup_en   = abs(@n.xen.xmpullup.nsg13_lv_pmos[ids]) + abs(@n.xen.xmkick.nsg13_lv_nmos[ids])
+let startup_fast = abs(@n.xfast.xmpullup.nsg13_lv_pmos[ids]) + abs(@n.xfast.xmkick.nsg13_lv_nmos[ids])
+let startup_slow = abs(@n.xslow.xmpullup.nsg13_lv_pmos[ids]) + abs(@n.xslow.xmkick.nsg13_lv_nmos[ids])
+
+* readings after each start
+let read_en   = tedge + tread
+let read_fast = tfast + tread
+let read_slow = tslow + tread
+meas tran m_iref_en      find iref_en      at=$&read_en
+meas tran m_iref_fast    find iref_fast    at=$&read_fast
+meas tran m_iref_slow    find iref_slow    at=$&read_slow
+meas tran m_startup_en   find startup_en   at=$&read_en
+meas tran m_startup_fast find startup_fast at=$&read_fast
+meas tran m_startup_slow find startup_slow at=$&read_slow
+
+* enable edge
+let final_en = tedge + 1u
+meas tran m_peak  max  iref_en from=$&tedge to=$&final_en
+meas tran m_final find iref_en at=$&final_en
+let error_en = abs(iref_en / op1.iref_op - 1)
+* first sample after the last one outside the band, so a current that never
+* settles reads the whole window
+let outside      = (time ge tedge) * (time le final_en) * (error_en gt 0.01)
+let last_outside = vecmax(outside * time)
+let later        = (time gt last_outside) * time + (time le last_outside) * final_en
+let settle_time  = vecmin(later)
+
+* first sample with the kick above a tenth of the reference
+let kicking    = (time ge tedge) * (time le final_en) * (abs(@n.xen.xmkick.nsg13_lv_nmos[ids]) gt 0.1 * op1.iref_op)
+let kick_times = kicking * time + (1 - kicking) * final_en
+let kick_time  = vecmin(kick_times)
+
+* power-down current
+let read_pd = tedge - tread
+meas tran m_idd_pd find i(vsupply_en) at=$&read_pd
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+let ratio_en   = m_iref_en / op1.iref_op
+let ratio_fast = m_iref_fast / op1.iref_op
+let ratio_slow = m_iref_slow / op1.iref_op
+compose ratios values ratio_en ratio_fast ratio_slow
+let ratio = vecmin(ratios)
+
+let share_en   = m_startup_en / m_iref_en
+let share_fast = m_startup_fast / m_iref_fast
+let share_slow = m_startup_slow / m_iref_slow
+compose shares values share_en share_fast share_slow
+let startup_pct = 100 * vecmax(shares)
+
+let rise = 100 * (m_peak / m_final - 1)
+compose rises values 0 rise
+let overshoot_pct = vecmax(rises)
+
+let kick_ns   = 1e9 * (kick_time - tedge)
+let settle_ns = 1e9 * (settle_time - tedge)
+let idd_pd_ua = -1e6 * m_idd_pd
+let iref_ua   = op1.iref_ua
+let ib_lna_ua = op1.ib_lna_ua
+let ib_mx_ua  = op1.ib_mx_ua
+let ib_bb_ua  = op1.ib_bb_ua
+print ratio ratio_en ratio_fast ratio_slow startup_pct overshoot_pct kick_ns settle_ns
+print iref_ua ib_lna_ua ib_mx_ua ib_bb_ua idd_pd_ua
+.endc
+
+.end

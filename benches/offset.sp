@@ -1,0 +1,39 @@
+* Potash-Front offset bench: baseband differential offset, LO running
+* ----------------------------------------------------------------------------
+* offset.sp   Baseband offset with the LO running, RF terminated
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/pf_coils.spice
+.include $ROOT/cells/pf_analog.spice
+
+.param tlo      = {1/2.44e9}
+.param tedge_lo = 30p
+
+Vsup     vdd      0        {vdd}
+Rrf      rfin     0        50
+Vlop     lops     0        pulse(0 {vdd} 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
+Rlop     lops     lop      50
+Vlon     lons     0        pulse({vdd} 0 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
+Rlon     lons     lon      50
+Vens     ens      0        {vdd}
+Ren      ens      en       50
+Rpre     0        pre      50
+Rclamp   0        clamp    50
+Rpd      0        pd       50
+Rgt0     0        gt0      50
+Vgt1s    gt1s     0        {vdd}
+Rgt1     gt1s     gt1      50
+
+Xdut     rfin lop lon pd gt0 gt1 en pre clamp ifp ifn vdd vdd vdd vdd vdd 0 pf_analog
+Rload    ifp      ifn      2k
+Cloadp   ifp      0        1p
+Cloadn   ifn      0        1p
+
+.control
+save ifp ifn
+tran 10p 100n 0 10p
+* mean over 100 LO periods at the end of the record
+meas tran vos_v avg par('v(ifp)-v(ifn)') from=59.016n to=100n
+let vos_mv = 1e3*vos_v
+echo "vos_mv = $&vos_mv"
+.endc
+.end

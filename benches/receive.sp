@@ -1,0 +1,88 @@
+* Potash-Front receive bench: wake-up from power-down and 2.45 GHz reception
+* ----------------------------------------------------------------------------
+* receive.sp   Whole front end from power-down, tone on
+* ----------------------------------------------------------------------------
+.include $ROOT/cells/pf_coils.spice
+.include $ROOT/cells/pf_analog.spice
+.include $ROOT/cells/pf_top.spice
+.include $ROOT/cells/pf_seq_cosim.spice
+
+* PD falls at tpd, pd_to_ref_ns before a rising REF edge
+.param tpd      = 50n
+
+* looser than the other benches: 1e-4 made the co-simulation report time reversal
+.options reltol=1e-3
+.param tlo      = {1/2.44e9}
+.param tedge_lo = 30p
+* 2 mV EMF is -50 dBm available from 50 ohm
+.param tone     = 2m
+
+* ============================================================================
+* Wake-up copy, pf_top from power-down
+* ============================================================================
+Vlna     vddlna   0        {vdd}
+Vmx      vddmx    0        {vdd}
+Vlo      vddlo    0        {vdd}
+Vbb      vddbb    0        {vdd}
+Va       vdda     0        {vdd}
+
+Vrf      rfs      0        sin(0 {tone} 2.45e9)
+Rrf      rfs      rfin     50
+Vlop     lops     0        pulse(0 {vdd} 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
+Rlop     lops     lop      50
+Vlon     lons     0        pulse({vdd} 0 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
+Rlon     lons     lon      50
+Vref     refs     0        pulse(0 {vdd} {pd_to_ref_ns*1n-0.5n} 1n 1n 24n 50n)
+Rref     refs     ref      50
+Vpd      pds      0        pwl(0 {vdd} {tpd-0.5n} {vdd} {tpd+0.5n} 0)
+Rpd      pds      pd       50
+Vgt0     gt0s     0        0
+Rgt0     gt0s     gt0      50
+Vgt1     gt1s     0        {vdd}
+Rgt1     gt1s     gt1      50
+
+Xdut     rfin lop lon ref pd gt0 gt1 ifp ifn rdy
++        vddlna vddmx vddlo vddbb vdda 0                          pf_top
+Rload    ifp      ifn      2k
+Cloadp   ifp      0        1p
+Cloadn   ifn      0        1p
+Crdy     rdy      0        10f
+
+* ============================================================================
+* Reference copy, settled bias and LO running from the start
+* ============================================================================
+Vlnar    vddlnar  0        {vdd}
+Vmxr     vddmxr   0        {vdd}
+Vlor     vddlor   0        {vdd}
+Vbbr     vddbbr   0        {vdd}
+Var      vddar    0        {vdd}
+
+Vrfr     rfsr     0        sin(0 {tone} 2.45e9)
+Rrfr     rfsr     rfinr    50
+Vlopr    lopsr    0        pulse(0 {vdd} 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
+Rlopr    lopsr    lopr     50
+Vlonr    lonsr    0        pulse({vdd} 0 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
+Rlonr    lonsr    lonr     50
+Vctlr    ens      0        {vdd}
+Renr     ens      enr      50
+Rprer    0        prer     50
+Rclampr  0        clampr   50
+Rpdr     0        pdr      50
+
+Xref     rfinr lopr lonr pdr gt0 gt1 enr prer clampr ifpr ifnr
++        vddlnar vddmxr vddlor vddbbr vddar 0                     pf_analog
+Rloadr   ifpr     ifnr     2k
+Cloadpr  ifpr     0        1p
+Cloadnr  ifnr     0        1p
+
+.control
+save @vlna[i] @vmx[i] @vlo[i] @vbb[i] @va[i] ifp ifn rdy pd @vlnar[i] @vmxr[i] ifpr ifnr
+* the co-simulation forces trtol to 1 across the whole circuit; 7 keeps steps normal
+set xtrtol=7
+tran 10p 750n
+linearize @vlna[i] @vmx[i] @vlo[i] @vbb[i] @va[i] ifp ifn rdy pd @vlnar[i] @vmxr[i] ifpr ifnr
+set wr_singlescale
+set wr_vecnames
+wrdata receive.txt -@vlna[i] -@vmx[i] -@vlo[i] -@vbb[i] -@va[i] v(ifp) v(ifn) v(rdy) v(pd) -@vlnar[i] -@vmxr[i] v(ifpr) v(ifnr)
+.endc
+.end

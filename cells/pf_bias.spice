@@ -1,0 +1,54 @@
+* ----------------------------------------------------------------------------
+* pf_bias.spice   Beta-multiplier bias with start-up and power-down
+* ----------------------------------------------------------------------------
+
+.subckt pf_bias EN IB_LNA IB_MX IB_BB VDDA VSS
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+* XMTAIL opens the rppd in power-down, because XM2 alone leaks about 0.2 uA at
+* ff and 85 C with PG at VDDA. Short lv devices have the higher threshold and
+* leak less than long ones, so every switch is drawn at 0.13 um.
+XM1     NG     NG   VSS    VSS    sg13_lv_nmos w=4u  l=1u ng=1    $ unit finger, long for low lambda and offset
+XM2     PG     NG   NR     VSS    sg13_lv_nmos w=16u l=1u ng=4    $ four unit fingers, K = 4
+XR1     NR     TAIL VSS           rppd         w=1u  l=18u b=0    $ 18 squares, about 20 uA at tt
+XMTAIL  TAIL   EN   VSS    VSS    sg13_lv_nmos w=4u  l=0.13u      $ under 200 ohm in series with XR1
+XM3     NG     PG   VDDA   VDDA   sg13_lv_pmos w=8u  l=1u ng=2    $ unit mirror, about 0.2 V overdrive
+XM4     PG     PG   VDDA   VDDA   sg13_lv_pmos w=8u  l=1u ng=2    $ unit mirror, about 0.2 V overdrive
+
+* ----------------------------------------------------------------------------
+* Outputs
+* ----------------------------------------------------------------------------
+XMLNA   IB_LNA PG   VDDA   VDDA   sg13_lv_pmos w=40u l=1u ng=10   $ 5 units, 100 uA precharges the LNA DC block fast
+XMMX    IB_MX  PG   VDDA   VDDA   sg13_lv_pmos w=8u  l=1u ng=2    $ one unit
+XMBB    IB_BB  PG   VDDA   VDDA   sg13_lv_pmos w=8u  l=1u ng=2    $ one unit
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* START is preset to VDDA in power-down and follows VDDA through XCKICK during
+* a supply ramp, so the kick needs no standing current. Once NG rises, XMSENSE
+* holds START low against a pull-up that mirrors a small fraction of the reference.
+XMPRESET START  EN    VDDA VDDA   sg13_lv_pmos w=0.3u  l=0.13u    $ preset only
+XCKICK   VDDA   START cap_cmim    w=4u l=4u                       $ 24 fF, START follows about 0.9 of VDDA
+XMPULLUP START  PG    VDDA VDDA   sg13_lv_pmos w=0.15u l=8u       $ 0.3 to 0.5 % of the reference
+XMSENSE  START  NG    FOOT VSS    sg13_lv_nmos w=3u    l=1u       $ long for low threshold, ends the kick early
+XMKICK   PG     START FOOT VSS    sg13_lv_nmos w=0.15u l=2u       $ 6 to 15 uA, twice this overshoots at ff_cold
+XMFOOT   FOOT   EN    VSS  VSS    sg13_lv_nmos w=0.5u  l=0.13u    $ switch
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+XMINVP  ENB    EN   VDDA   VDDA   sg13_lv_pmos w=0.3u l=0.13u     $ minimum inverter
+XMINVN  ENB    EN   VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u     $ minimum inverter
+XMOFFP  PG     EN   VDDA   VDDA   sg13_lv_pmos w=0.5u l=0.13u     $ switch
+XMOFFN  NG     ENB  VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u     $ switch
+
+* ----------------------------------------------------------------------------
+* Wire
+* ----------------------------------------------------------------------------
+CwPG    PG     VSS  5f
+CwNG    NG     VSS  3f
+
+.ends pf_bias
