@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile   Builds the sequencer images and cell netlist
+# Makefile   Builds, tests and signs off Potash-Front
 # ----------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
@@ -22,12 +22,38 @@ SYNTH := read_slang rtl/pf_seq.sv; \
          write_json build/pf_seq.json; \
          write_verilog -noattr build/pf_seq_gates.v
 
-.PHONY: all seq_sim clean
+CONFIGS  := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+
+.PHONY: all seq_sim clean deps receive test pytest signoff
 
 all: build/pf_seq.vvp build/pf_seq_cells.spice
 
 build:
 	mkdir -p build
+
+# ----------------------------------------------------------------------------
+# Set-up, main run and tests
+# ----------------------------------------------------------------------------
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+receive: deps all
+	signoff sim signoff/potash_front.toml receive --corner tt
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+# each configuration whole, with the time it took
+signoff: deps all
+	@for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config; status=$$?; \
+	    echo "$$config: $$(( $$(date +%s) - start )) s"; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
+
+test: pytest signoff
 
 # ----------------------------------------------------------------------------
 # Icarus images

@@ -30,9 +30,10 @@ Cloadn   ifn      0        1p
 
 .control
 save ifp ifn
-tran 10p 100n 0 10p
+tran 10p 80n
 * mean over 100 LO periods at the end of the record
-meas tran vos_v avg par('v(ifp)-v(ifn)') from=59.016n to=100n
+let vdiff = v(ifp) - v(ifn)
+meas tran vos_v avg vdiff from=39.016n to=80n
 let vos_mv = 1e3*vos_v
 echo "vos_mv = $&vos_mv"
 .endc

@@ -85,6 +85,12 @@ def figures(columns, vdd):
         result["rdy_ns"] = (rdy_rise - pd_fall) * 1e9
         result["rdy_margin_ns"] = (rdy_rise - settle) * 1e9
 
+    # follower current while clamped, from PD falling to RDY
+    stop = rdy_rise if rdy_rise is not None else grid[-1]
+    baseband_time, baseband = smooth(uniform("i_bb"))
+    waking = (baseband_time >= pd_fall) & (baseband_time <= stop)
+    result["bb_peak_ma"] = float(np.max(baseband[waking])) * 1e3
+
     # conversion gain over the last two IF periods
     differential = uniform("ifp") - uniform("ifn")
     amplitude = measure.tone_amplitude(grid, differential, IF_HZ, 2)

@@ -2,7 +2,9 @@
 // pf_seq.sv   Wake-up sequencer clocked by the gated reference
 // ----------------------------------------------------------------------------
 
-`timescale 1ns / 1ps
+// A 1 ns precision keeps ngspice's small step rejections inside one Verilog
+// tick, where a 1 ps one made the co-simulation report time reversal.
+`timescale 1ns / 1ns
 
 module pf_seq (
     input  logic refg,
@@ -19,6 +21,10 @@ module pf_seq (
     localparam logic [2:0] RDY_AT    = 3'd7;
 
     logic [1:0] held;
+    logic       enabled;
+    logic       pre_q;
+    logic       clamp_q;
+    logic       rdy_q;
     logic [2:0] count;
     logic [2:0] count_next;
     logic       running_next;
@@ -31,11 +37,11 @@ module pf_seq (
             held <= {held[0], 1'b0};
     end
 
-    assign bias_en      = ~held[1];
+    assign enabled      = ~held[1];
     assign running_next = ~held[0];
 
     // Period counter, frozen at RDY
-    assign count_next = (bias_en && count != RDY_AT) ? count + 3'd1 : count;
+    assign count_next = (enabled && count != RDY_AT) ? count + 3'd1 : count;
 
     always_ff @(posedge refg or posedge pd) begin
         if (pd)
@@ -47,14 +53,21 @@ module pf_seq (
     // Registered outputs
     always_ff @(posedge refg or posedge pd) begin
         if (pd) begin
-            pre   <= 1'b0;
-            clamp <= 1'b1;
-            rdy   <= 1'b0;
+            pre_q   <= 1'b0;
+            clamp_q <= 1'b1;
+            rdy_q   <= 1'b0;
         end else begin
-            pre   <= running_next && count_next < PRE_END;
-            clamp <= !(running_next && count_next >= CLAMP_END);
-            rdy   <= running_next && count_next == RDY_AT;
+            pre_q   <= running_next && count_next < PRE_END;
+            clamp_q <= !(running_next && count_next >= CLAMP_END);
+            rdy_q   <= running_next && count_next == RDY_AT;
         end
     end
+
+    // PD overrides every output with a gate. During a fast supply ramp the
+    // flip-flops cannot yet hold their reset, and RDY rose to 0.42 V at ss_cold.
+    assign bias_en = enabled & ~pd;
+    assign pre     = pre_q   & ~pd;
+    assign clamp   = clamp_q | pd;
+    assign rdy     = rdy_q   & ~pd;
 
 endmodule

@@ -62,6 +62,7 @@ def test_normal_wake():
     # 5 mV differential peak against 1 mV at the port
     assert result["cg_db"] == pytest.approx(20 * math.log10(5), abs=0.1)
     assert result["power_mw"] == pytest.approx((3 + 0.6 + 1.5 + 0.6 + 0.2) * 1.2, rel=0.01)
+    assert result["bb_peak_ma"] == pytest.approx(0.6, rel=0.01)
 
 
 def test_gain_sign_and_factor():

@@ -1,0 +1,132 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Plan review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+=======================
+Potash-Front plan review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before any circuit was
+designed. Each finding was worked as a concrete failing case, and the plan
+was fixed without easing a requirement. A second reading of the plan and the
+specification added case R1, found without simulation and then checked
+against this design. The table below gives each finding, its severity, the
+fix and what covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A noise source resistor given an instance temperature is noisy at
+       317 K, because ngspice adds 27 K to it. A true 3.50 dB reads 3.68 dB.
+     - serious
+     - The source is put at 290 K with dtemp, computed in the deck from the
+       corner temperature.
+     - lna bench, row nf_calibration: the 50 ohm source alone reads 0.00 dB
+       at -20, 27 and 85 C
+   * - DR2
+     - At ss_hot the constant-gm bias raises I RL, so the IF node fell to
+       0.68 V and the follower output below the sink's VDSAT. Headroom had
+       been checked at ss_cold only.
+     - serious
+     - Transconductors at gm/ID near 17. IF node at least 0.85 V and
+       follower output at least 0.25 V at both slow corners.
+     - lna bench, rows headroom_lna, headroom_if, headroom_switch and
+       headroom_baseband at every corner
+   * - DR3
+     - k of 0.7 between every pair of balun windings gives 0.76 from the
+       primary to the whole secondary, 0.7 dB of gain the balun lacks.
+     - minor
+     - 0.645 from the primary to each half, 0.7 between the halves,
+       series-aiding.
+     - coils bench, rows coil_k, coil_q_balun and coil_q_gate
+   * - DR4
+     - A settle time read against one final sample with the tone on leaves
+       the band on every RF cycle. A final taken too early hides a drift.
+     - serious
+     - Moving mean over whole LO periods. The final is the mean of the last
+       100 ns and counts only if it agrees with the 100 ns before.
+     - tests/test_measure.py, on an exponential with 5 % ripple and on a
+       drifting record that gives no value
+   * - DR5
+     - REF parked at mid-rail in power-down reaches every flip-flop clock
+       inverter, tens of uA at ff and 85 C.
+     - serious
+     - REF enters through an OR2 with PD, and each LO chain starts with a
+       NOR with PD.
+     - pdcurrent bench, REF and LO parked at VSS, VDD/2 and VDD, worst
+       reported (row pd_current)
+   * - DR6
+     - The flip-flops have no power-on reset. With PD low during the supply
+       ramp the sequencer can start with RDY high.
+     - serious
+     - PD must be high while the supply ramps and for 100 ns after.
+     - powerup bench, rows powerup_state and powerup_current
+   * - DR7
+     - A start-up ratio against an operating point that contains the same
+       start-up cancels a kick that never turns off.
+     - serious
+     - Denominator from .op with .nodeset at the running state, start-up
+       branch under 1 % of the reference, ratio read after bias_en and after
+       fast and slow ramps.
+     - bias_start bench, rows bias_startup, bias_kick_off, bias_overshoot
+       and bias_settle
+   * - DR8
+     - With the drain switches on bias_en each follower drives 2 to 5 mA
+       into its clamp for 150 ns of every wake.
+     - minor
+     - Drain switches follow the clamp signal, sinks follow bias_en.
+     - receive bench, figure bb_peak_ma (VDDBB current during the wake)
+   * - DR9
+     - The ss_hot gain left out balun detuning. At Q 8 the cap corner moves
+       the tank to 2.33 GHz and costs 2.3 dB.
+     - serious
+     - Tank de-Qed by an rppd to a loaded Q near 3.
+     - receive bench at ss_hot (conversion_gain), and the crossing runs
+   * - DR10
+     - The CPU plan left out planted faults. Rerunning a receive row at
+       every corner takes over 45 minutes on 2 cores.
+     - serious
+     - receive shortened to 0.75 us with the tone from the start, faults on
+       short benches, CPU time of one receive run recorded.
+     - CI prints the time of each configuration
+   * - DR11
+     - A 4 pF DC block with tau at most 30 ns forces a gate resistor under
+       6.8 kohm, whose noise costs up to 0.49 dB.
+     - serious
+     - About 30 kohm with a precharge switch closed for the first 100 ns
+       after bias_en.
+     - rows lna_nf and wake_settle
+   * - DR12
+     - The LO buffer budget left out the drivers' own capacitance and
+       crowbar current.
+     - minor
+     - Budget raised to 1.6 mA, total 7.3 mW.
+     - lobuf bench (idd_ma) and row active_power
+   * - DR13
+     - The plan said the LNA gain keeps the mixer from limiting IIP3, yet
+       the mixer sets about 90 % of the cascade.
+     - minor
+     - Wording fixed, allocation unchanged.
+     - row iip3 (model)
+   * - R1
+     - A wake-up bench that takes its finals from the same record accepts a
+       current that still drifts. With a 10 pF block and tau 300 ns the LNA
+       current is 2.4 % below its true final at the end, so a wake that
+       reaches 3 % only 588 ns after PD falls passes both wake-up rows.
+     - serious
+     - Finals come from a reference copy in the same run and corner that
+       starts at the settled operating point with the LO running. The DC
+       block is 2 pF and the LNA bias diode carries 100 uA, so the
+       precharge leaves no slow tail.
+     - receive bench, rows wake_settle and wake_lna_current, and
+       tests/test_receive_post.py, which replays the case and reads 588 ns

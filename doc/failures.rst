@@ -1,0 +1,151 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst   Design failures met and how each was fixed
+.. ---------------------------------------------------------------------------
+
+===========================
+Potash-Front design failures
+===========================
+
+Each entry gives what failed, its cause and the fix. Entries are grouped by
+block, in the order they were met.
+
+1. LNA and mixer core
+=====================
+
+1.1 LNA gate at 0 V
+-------------------
+The first core bench showed M1's gate at 30 mV and 1 mA of supply current.
+The bias diode had been drawn on an inner net instead of the IB_LNA port, so
+no current reached it. The diode, gate resistor and precharge switch now sit
+on IB_LNA.
+
+1.2 DC block too slow to precharge
+----------------------------------
+With a 10 pF DC block and a 30 uA bias diode, the 100 ns precharge cannot
+bring M1's gate within 1 % of its final value. The diode's current alone
+needs about 60 ns to move the charge, and the diode's 3 kohm in series with
+the block gives a 40 ns time constant. This was found by hand calculation
+before the wake-up was simulated. The block was cut to 2 pF, which the gate
+resonance absorbs, and the LNA mirror was raised to 100 uA at 1:30.
+
+1.3 Tight headroom at ss_hot
+----------------------------
+The lna bench at ss_hot reads 0.852 V on the IF node against the 0.85 V
+limit and 46 mV across the switches against 50 mV. The constant-gm bias
+raises the transconductor current at hot, where gm/ID falls. Both rows are
+met, but with little margin, and the load or the transconductor ratio will
+need trimming when the corners are closed.
+
+2. Coils
+========
+
+2.1 Balun secondary Q of 13.6
+-----------------------------
+Each secondary half was given Q 8 on its own inductance. The halves couple
+with k = 0.7, so the whole secondary has 3.4 times the half inductance with
+only twice its resistance, and read Q 13.6. Each half's resistance now
+includes its mutual share, and the coils bench reads Q 8.0.
+
+3. Bias
+=======
+
+3.1 Start-up overshoot
+----------------------
+The first start-up gave 44 % overshoot. Its pull-up was gated from NG, so
+NG's rise coupled the start node up and held the kick on. The pull-up now
+mirrors a small share of the reference from PG, and the kick device was cut
+to 0.15/2 um. A 54 fF coupling cap later gave 6.7 to 7.9 % overshoot at the
+cold corners, because the sense device discharged the start node too slowly.
+The cap was cut to 24 fF and the sense device widened.
+
+3.2 Start-up branch above 1 %
+-----------------------------
+The NG-gated pull-up carried 1.9 % of the reference at ff_cold. The
+PG-mirrored pull-up carries 0.26 to 0.45 %. Because it cannot restart from
+zero current, the start node is preset high in power-down and held high by a
+24 fF cap from VDDA during a supply ramp.
+
+3.3 Sense device stuck in subthreshold
+--------------------------------------
+A short 1/0.13 um sense device has the higher threshold and stayed
+subthreshold with NG at 0.40 V, so the start node decayed over 60 ns and
+the reference overshot by 23 %. A 3/1 um device, which has the low
+threshold, switches cleanly.
+
+3.4 Power-down leakage near its budget
+--------------------------------------
+Long lv NMOS devices have a low threshold, and the core device leaked
+0.22 uA at ff and 85 C with PG at VDDA, against 0.3 uA for the block. A
+short switch now opens the rppd foot in power-down, and the start-up
+devices share a switched foot. The block reads 0.010 uA.
+
+4. LO buffer and followers
+==========================
+
+4.1 LO duty cycle at 61 %
+-------------------------
+The first chain sized every stage to speed the output's rising edge, and the
+three tilts added up to 61 % duty and 45 ps of overlap. The stages were
+balanced and the NOR's LO-input device set to 2 um, which gives 50.8 %.
+
+4.2 Sink VDSAT above 0.12 V
+---------------------------
+The headroom table asks for sink VDSAT at most 0.12 V. In weak and moderate
+inversion the model's VDSAT floors near 4.5 to 5 kT/q, and even 240/0.5 um
+sinks read 124 mV at tt and 144 mV at ss_hot. The sinks are 120/0.26 um and
+keep at least 179 mV between VDS and VDSAT at every corner. The output
+common mode, which the row holds, stays at least 0.29 V.
+
+4.3 Sink current drifts with the corner
+---------------------------------------
+The follower sinks carry 0.50 mA at ss_cold and 0.71 mA at ff and 85 C
+against 0.60 mA. The mirror diode sits at a higher VDS than the sinks, and
+DIBL turns the difference into a ratio error. There is no headroom for a
+cascode, and gain and common mode hold at every corner, so it stays.
+
+5. Sequencer and co-simulation
+==============================
+
+5.1 Input levels lost at time zero
+----------------------------------
+With PD high from the start, the Icarus shim never passed PD or REFG to the
+logic, so PRE, CLAMP and RDY stayed unknown and CLAMP sat low through
+power-down. The shim drops levels it receives at time zero. The wrapper now
+inverts each input for the first 20 ps, so its level arrives as a change.
+
+5.2 Time reversal in the Icarus shim
+------------------------------------
+With a 10 ps output delay, and again with reltol = 1e-4 in the receive
+bench, ngspice stopped with a time reversal in the Icarus shim. No root
+cause was found. The output delay is 1 ps and the receive bench runs at
+reltol = 1e-3.
+
+5.3 RDY high during a fast supply ramp
+--------------------------------------
+The powerup bench at ss_cold, with the supply ramped in 100 ns and PD
+following it, saw RDY reach 0.42 V while the supply was at 0.67 V. At that
+supply the flip-flops' asynchronous reset cannot yet hold their state. Every
+output is now also gated by PD itself (RDY, bias_en and pre ANDed with its
+inverse, clamp ORed with it), and RDY stays below 0.3 mV on both ramps at
+every corner.
+
+6. Benches
+==========
+
+6.1 Receive run too slow
+------------------------
+A first receive run had not finished after 8 minutes. ngspice reduces trtol
+to 1 across the whole circuit once an XSPICE device is present, the 10 ps
+print step also capped the time step, and reltol was 1e-4. The bench now
+sets xtrtol to 7, leaves the time step free and uses reltol = 1e-3. The
+wake-up and reference copies still take several minutes for 750 ns, because
+each of about 190 PSP devices is evaluated at about 5,000 points for every
+40 ns. This is above the 4 minutes that the plan allows, and stays open.
+
+6.2 Measures that failed silently
+---------------------------------
+Several bench measures first gave no value: `setplot previous` after a
+single-frequency noise run selected the wrong plot, control-mode `meas`
+does not accept `par()`, and a measure window named a parameter. Each one
+voided its run rather than passing, and each was rewritten with plain
+vectors.
