@@ -80,9 +80,16 @@ save @vlna[i] @vmx[i] @vlo[i] @vbb[i] @va[i] ifp ifn rdy pd @vlnar[i] @vmxr[i] i
 * the co-simulation forces trtol to 1 across the whole circuit; 7 keeps steps normal
 set xtrtol=7
 tran 10p 750n
-linearize @vlna[i] @vmx[i] @vlo[i] @vbb[i] @va[i] ifp ifn rdy pd @vlnar[i] @vmxr[i] ifpr ifnr
+linearize
+let i_lna = -@vlna[i]
+let i_mx  = -@vmx[i]
+let i_lo  = -@vlo[i]
+let i_bb  = -@vbb[i]
+let i_a   = -@va[i]
+let r_lna = -@vlnar[i]
+let r_mx  = -@vmxr[i]
 set wr_singlescale
 set wr_vecnames
-wrdata receive.txt -@vlna[i] -@vmx[i] -@vlo[i] -@vbb[i] -@va[i] v(ifp) v(ifn) v(rdy) v(pd) -@vlnar[i] -@vmxr[i] v(ifpr) v(ifnr)
+wrdata receive.txt i_lna i_mx i_lo i_bb i_a ifp ifn rdy pd r_lna r_mx ifpr ifnr
 .endc
 .end

@@ -13,9 +13,10 @@ Asense [REFG PD] [refg_s pd_s] pf_seq_sense
 
 * Start-up kick
 * The Icarus shim drops input levels that it receives at time zero. Every
-* input is therefore inverted until 20 ps, so its level arrives as a change.
+* input is therefore inverted for the first 2 ns, so its level arrives as a
+* change after the first 1 ns Verilog tick.
 .model pf_seq_flip d_xor (rise_delay=1p fall_delay=1p input_load=1f)
-Vkick kick 0 PWL(0 {vdd} 10p {vdd} 20p 0)
+Vkick kick 0 PWL(0 {vdd} 1.9n {vdd} 2n 0)
 Akick [kick] [kick_d] pf_seq_sense
 Aflip_refg [refg_s kick_d] refg_d pf_seq_flip
 Aflip_pd   [pd_s kick_d]   pd_d   pf_seq_flip

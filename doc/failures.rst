@@ -129,6 +129,15 @@ output is now also gated by PD itself (RDY, bias_en and pre ANDed with its
 inverse, clamp ORed with it), and RDY stays below 0.3 mV on both ramps at
 every corner.
 
+5.4 Start-up kick lost at 1 ns precision
+----------------------------------------
+After the sequencer image moved to 1 ns precision, the whole-circuit run
+never raised PRE or RDY, and the LNA current crept up over 400 ns without
+its precharge. The 20 ps start-up kick now fell inside the first Verilog
+tick, so the shim dropped it again and the counter was never reset. The kick
+lasts 2 ns, and the wrapper's own deck shows PRE for 100 ns from s and RDY
+403 and 449 ns after PD at tt and ss_cold.
+
 6. Benches
 ==========
 
