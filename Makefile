@@ -46,6 +46,7 @@ pytest: deps
 
 # each configuration whole, with the time it took
 signoff: deps all
+	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    signoff run $$config; status=$$?; \

@@ -79,7 +79,7 @@ def figures(columns, vdd):
         result[f"final_{name}"] = final
         result[f"settle_{name}_ns"] = (max(moment, pd_fall) - pd_fall) * 1e9
 
-    settle = max(settled)
+    settle = measure.worst(settled, higher_is_worse=True)
     result["settle_ns"] = (settle - pd_fall) * 1e9
     if rdy_rise is not None:
         result["rdy_ns"] = (rdy_rise - pd_fall) * 1e9

@@ -49,7 +49,7 @@ def main():
     axes[1].set_ylabel("mixer mA")
     axes[2].plot(time * 1e9, (columns["ifp"] + columns["ifn"]) / 2)
     axes[2].plot(time * 1e9, (columns["r_ifp"] + columns["r_ifn"]) / 2, "--")
-    axes[2].set_ylabel("IF CM V")
+    axes[2].set_ylabel("output CM V")
     axes[3].plot(time * 1e9, columns["pd"], label="PD")
     axes[3].plot(time * 1e9, columns["rdy"], label="RDY")
     axes[3].set_ylabel("V")

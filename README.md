@@ -34,7 +34,64 @@ The cells are listed below.
 
 ## 2. Results
 
-RESULTS_HERE
+The figures below come from one run, `signoff run signoff/potash_front.toml` on commit
+696c13c (SIGNOFF FAIL only because a pending row named a stretch row that fails nothing; that row
+was then removed). Every figure is simulated on the schematic netlists with estimated wire
+capacitance, since no block is drawn yet. The rows lo_buffer_current and follower_release were added
+afterwards and come from `signoff sim signoff/potash_front.toml lobuf` and `... bbsf` at all four
+corners. Where a row is run at both REF phases, the tt column gives pd_to_ref_ns = 2 and 48.
+
+The specification's rows are listed first.
+
+| Row | Bench | Limit | tt | Worst | Worst at |
+|---|---|---|---|---|---|
+| function_tt | receive | at least 14 dB | 22.78 / 22.78 dB | 22.78 dB | tt |
+| conversion_gain | receive | at least 14 dB | 22.78 / 22.78 dB | 20.35 dB | ss_cold |
+| wake_settle | receive | at most 500 ns | 205.7 / 251.7 ns | 272.3 ns | ss_cold, 48 ns |
+| rdy_after_settle | receive | at least 0 ns | 197.3 / 197.3 ns | 176.8 ns | ss_cold |
+| rdy_by | receive | at most 500 ns | 403.1 / 449.1 ns | 449.1 ns | ss_hot, 48 ns |
+| active_power | receive | at most 12 mW | 7.36 mW | 7.36 mW | tt |
+| pd_current | pdcurrent (85 C) | at most 5 uA | 0.135 uA | 0.790 uA | ff_cold |
+| s11 | lna | at most -7 dB | -19.5 dB | -17.6 dB | ff_cold |
+| s11_stretch | lna | at most -10 dB | -19.5 dB | -17.6 dB | ff_cold |
+| lna_nf | lna | at most 3.5 dB | 2.04 dB | 2.39 dB | ss_hot |
+| lna_stability | lna | mu at least 1 | 1.023 | 1.023 | ss_hot |
+| bias_startup | bias_start | at least 0.97 | 0.9999 | 0.9986 | ss_hot |
+| bb_offset_sigma | offset (30 samples) | stretch, no limit | 7.45 mV | | tt |
+| seq_bench | seq_sim | 0 failures | 0 | 0 | |
+| seq_reset | seq_sim | 0 unknown | 0 | 0 | |
+| model_agreement, iip3, cascade_nf | model | | not built | | |
+| seq_setup_slack, seq_hold_slack, seq_route | seq_flow | | not built | | |
+
+The project's own rows follow. They hold the headroom, calibration, start-up and power-up cases of
+the plan review (doc/design_review.rst).
+
+| Row | Bench | Limit | tt | Worst | Worst at |
+|---|---|---|---|---|---|
+| nf_calibration | lna | within 0.01 dB of 0 | 0.0000 dB | 0.0000 dB | every corner |
+| headroom_lna | lna | at least 0.40 V | 0.572 V | 0.487 V | ss_cold |
+| headroom_if | lna | at least 0.85 V | 0.924 V | 0.852 V | ss_hot |
+| headroom_switch | lna | at most 50 mV | 37.3 mV | 45.9 mV | ss_hot |
+| headroom_baseband | lna | at least 0.25 V | 0.417 V | 0.336 V | ss_hot |
+| coil_k, coil_q_balun, coil_q_gate | coils | 0.70, 8 and 10 | 0.700, 8.0, 10.0 | | tt only |
+| bias_kick_off | bias_start | at most 1 % | 0.33 % | 0.45 % | ff_cold |
+| bias_overshoot | bias_start | at most 3 % | 0 % | 0.0001 % | ff_cold |
+| bias_settle | bias_start | at most 100 ns | 60.2 ns | 81.1 ns | ss_hot |
+| wake_lna_current | receive | at most 500 ns | 115.5 / 161.3 ns | 253.0 ns | ss_cold, 48 ns |
+| powerup_state | powerup | 0 wrong outputs | 0 | 0 | |
+| powerup_current | powerup | at most 5 uA | 0.025 uA | 0.048 uA | ff_cold |
+| lo_buffer_current | lobuf | at most 1.6 mA | 0.99 mA | 1.08 mA | ff_cold |
+| follower_release | bbsf | at most 20 ns | 4.65 ns | 5.33 ns | ss_hot |
+
+The wake-up at tt is plotted below from the same run (receive bench, pd_to_ref_ns = 2), made by
+tools/plot_receive.py. The dashed lines are the reference copy, which starts at its settled
+operating point with the LO running and gives the final values.
+
+![Wake-up at tt](doc/wake_tt.png)
+
+One receive run takes about 15 minutes of one core at tt (923 s for pd_to_ref_ns = 2, with eight
+runs sharing the eight cores), above the 4 minutes the plan allows. The whole run took 1321 s on
+8 cores.
 
 ## 3. Use
 
@@ -55,3 +112,24 @@ scikit-rf, matplotlib and pytest (requirements.txt).
 rows in signoff/potash_front.limits.toml, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which
 holds every unmet row and every part not built yet with its reason.
+
+## 5. Simulation notes
+
+The sequencer runs in the transient benches as an Icarus Verilog image under ngspice's d_cosim, with
+bridges whose delays and edges are set and a kit sg13g2_buf_2 driving each output into the analog
+blocks. Its logic therefore draws no supply current there, and active power counts only the OR2 and
+the four output buffers of the logic. The wrapper inverts its two inputs for the first 2 ns through
+an internal source that drives only a digital gate, because the co-simulation drops levels it
+receives at time zero. The power-down and power-up benches use the Yosys netlist on sg13g2 cells
+instead, so their flip-flops leak and power up as transistors.
+
+The noise figure comes from .noise on the LNA with the LO static, and the 50 ohm source is held at
+290 K at every corner through dtemp.
+
+## 6. Open items
+
+The parts not built yet are the Python model and its bench, the sequencer's stock OpenROAD flow, the
+drawn and extracted pf_core, the planted faults, the crossing runs and the datasheet. They and the
+rows that depend on them stand in signoff/pending with their reasons, and CI prints that list. The
+receive run's CPU time is above the plan's 4 minutes, and the IF node and switch headroom at ss_hot
+have less than 5 mV of margin.
