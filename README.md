@@ -34,12 +34,11 @@ The cells are listed below.
 
 ## 2. Results
 
-The figures below come from one run, `signoff run signoff/potash_front.toml` on commit
-696c13c (SIGNOFF FAIL only because a pending row named a stretch row that fails nothing; that row
-was then removed). Every figure is simulated on the schematic netlists with estimated wire
-capacitance, since no block is drawn yet. The rows lo_buffer_current and follower_release were added
-afterwards and come from `signoff sim signoff/potash_front.toml lobuf` and `... bbsf` at all four
-corners. Where a row is run at both REF phases, the tt column gives pd_to_ref_ns = 2 and 48.
+The figures below come from `signoff run signoff/potash_front.toml` as CI runs it, in a clean clone
+of commit 8b11c34 with an empty HOME (SIGNOFF OPEN, 1354 s on 8 cores). An earlier run on commit
+696c13c gave the same value for every row the two share. Every figure is simulated on the schematic
+netlists with estimated wire capacitance, since no block is drawn yet. Where a row is run at both REF
+phases, the tt column gives pd_to_ref_ns = 2 and 48.
 
 The specification's rows are listed first.
 
@@ -83,14 +82,14 @@ the plan review (doc/design_review.rst).
 | lo_buffer_current | lobuf | at most 1.6 mA | 0.99 mA | 1.08 mA | ff_cold |
 | follower_release | bbsf | at most 20 ns | 4.65 ns | 5.33 ns | ss_hot |
 
-The wake-up at tt is plotted below from the same run (receive bench, pd_to_ref_ns = 2), made by
-tools/plot_receive.py. The dashed lines are the reference copy, which starts at its settled
+The wake-up at tt is plotted below from the run on commit 696c13c (receive bench, pd_to_ref_ns = 2),
+made by tools/plot_receive.py. The dashed lines are the reference copy, which starts at its settled
 operating point with the LO running and gives the final values.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
-One receive run takes about 15 minutes of one core at tt (923 s for pd_to_ref_ns = 2, with eight
-runs sharing the eight cores), above the 4 minutes the plan allows. The whole run took 1321 s on
+One receive run takes about 15 minutes of one core at tt (879 s for pd_to_ref_ns = 2 in the CI run,
+with eight runs sharing the eight cores), above the 4 minutes the plan allows. The whole CI run took 1365 s on
 8 cores.
 
 ## 3. Use
