@@ -77,7 +77,8 @@ Cloadnr  ifnr     0        1p
 
 .control
 save @vlna[i] @vmx[i] @vlo[i] @vbb[i] @va[i] ifp ifn rdy pd @vlnar[i] @vmxr[i] ifpr ifnr
-* the co-simulation forces trtol to 1 across the whole circuit; 7 keeps steps normal
+* An XSPICE device makes ngspice cut trtol to 1 for the whole circuit, which
+* ran slower in a 40 ns test. Set it back to the usual 7.
 set xtrtol=7
 tran 10p 750n
 linearize
