@@ -34,7 +34,8 @@ Xslow    supslow  ramped
 tran 5n 2.4u
 let vfinal = v(supslow)[length(v(supslow)) - 1]
 
-* from the moment the logic has half the supply to the end of the record
+* From 0.6 V of supply, about half, to the end of the record. Control-mode
+* meas cannot read a parameter, so 2u below is tslow written out.
 meas tran tfast_half when v(supfast)=0.6 rise=1
 meas tran tslow_half when v(supslow)=0.6 rise=1
 meas tran rdy_fast max v(xfast.rdy) from=tfast_half to=2.4u

@@ -7,7 +7,11 @@ Potash-Front design failures
 ===========================
 
 Each entry gives what failed, its cause and the fix. Entries are grouped by
-block, in the order they were met.
+block, in the order they were met. The figures come from `signoff sim` runs
+of the bench named, on the schematic netlists, made between commits 3b9b630
+and 620c6ff. Those in sections 3 and 4 come from the block benches
+bias_start, lobuf and bbsf in scratch configurations that list only their own
+cell, and the figures after each fix are those of the final CI run.
 
 1. LNA and mixer core
 =====================
