@@ -11,7 +11,7 @@ block, in the order they were met. The figures come from `signoff sim` runs
 of the bench named, on the schematic netlists, made between commits 3b9b630
 and 620c6ff. Those in sections 3 and 4 come from the block benches
 bias_start, lobuf and bbsf in scratch configurations that list only their own
-cell, and the figures after each fix are those of the final CI run.
+cell, some of them at ff with 85 C.
 
 1. LNA and mixer core
 =====================
