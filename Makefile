@@ -26,7 +26,7 @@ CONFIGS  := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.to
 
 .PHONY: all seq_sim clean deps receive test pytest signoff
 
-all: build/pf_seq.vvp build/pf_seq_cells.spice
+all: build/pf_seq.vvp build/pf_seq_cells.spice build/gds/pf_core.gds
 
 build:
 	mkdir -p build
@@ -79,6 +79,26 @@ build/pf_seq.json: rtl/pf_seq.sv | build
 build/pf_seq_cells.spice: build/pf_seq.json tools/seq_spice.py
 	$(PYTHON) tools/seq_spice.py build/pf_seq.json $(CELLS) $@
 
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# the interpreter that carries the klayout module
+PYTHON_EXE ?= $(PYTHON)
+
+build/gds/pf_core.gds: layout/pf_core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/pf_core.py $@
+
 clean:
 	rm -f build/pf_seq.vvp build/pf_seq_tb.vvp build/pf_seq.json build/pf_seq_gates.v \
-	      build/pf_seq_synth.log build/pf_seq_cells.spice
+	      build/pf_seq_synth.log build/pf_seq_cells.spice build/gds/pf_core.gds
+
+# ----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: crossings
+
+crossings: all
+	$(PYTHON) tools/crossings.py

@@ -30,15 +30,17 @@ xslow vdd_s lna_s  mx_s  bb_s  vdd_s  0 pf_bias
 * The ramped blocks have EN tied to their own supply.
 vsupply_en vdd_en 0 {vdd}
 ven        en     0 pwl(0 {vdd} {tfall} {vdd} {tfall+1n} 0 {tedge} 0 {tedge+1n} {vdd})
-vsupply_f  vdd_f  0 pwl(0 0 {tfast} {vdd})
-vsupply_s  vdd_s  0 pwl(0 0 {tslow} {vdd})
+* The dc values serve .op alone, which gives each ramped copy its own
+* denominator. Under mismatch the three copies draw different devices.
+vsupply_f  vdd_f  0 dc {vdd} pwl(0 0 {tfast} {vdd})
+vsupply_s  vdd_s  0 dc {vdd} pwl(0 0 {tslow} {vdd})
 
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
 .subckt loads lna mx bb
 xlna lna lna 0 0 sg13_lv_nmos w=2u l=0.13u
-xmx  mx  mx  0 0 sg13_lv_nmos w=1u l=0.13u
+xmx  mx  mx  0 0 sg13_lv_nmos w=12.5u l=0.13u
 xbb  bb  bb  0 0 sg13_lv_nmos w=2u l=0.5u
 cwlna lna 0 5f
 cwmx  mx  0 5f
@@ -61,6 +63,8 @@ xload_slow lna_s       mx_s       bb_s       loads
 * transient, so a starved core shows in the ratio. A kick that stays on shows
 * in startup_pct.
 .nodeset v(xen.pg)={vdd-0.6} v(xen.ng)=0.4 v(xen.start)=0
+.nodeset v(xfast.pg)={vdd-0.6} v(xfast.ng)=0.4 v(xfast.start)=0
+.nodeset v(xslow.pg)={vdd-0.6} v(xslow.ng)=0.4 v(xslow.start)=0
 .options method=gear reltol=1e-4
 
 .save i(vsupply_en) i(vlna_en) i(vmx_en) i(vbb_en)
@@ -71,6 +75,8 @@ xload_slow lna_s       mx_s       bb_s       loads
 .control
 op
 let iref_op   = @n.xen.xm2.nsg13_lv_nmos[ids]
+let iref_op_fast = @n.xfast.xm2.nsg13_lv_nmos[ids]
+let iref_op_slow = @n.xslow.xm2.nsg13_lv_nmos[ids]
 let iref_ua   = 1e6 * iref_op
 let ib_lna_ua = 1e6 * i(vlna_en)
 let ib_mx_ua  = 1e6 * i(vmx_en)
@@ -124,8 +130,8 @@ meas tran m_idd_pd find i(vsupply_en) at=$&read_pd
 * Figures
 * ----------------------------------------------------------------------------
 let ratio_en   = m_iref_en / op1.iref_op
-let ratio_fast = m_iref_fast / op1.iref_op
-let ratio_slow = m_iref_slow / op1.iref_op
+let ratio_fast = m_iref_fast / op1.iref_op_fast
+let ratio_slow = m_iref_slow / op1.iref_op_slow
 compose ratios values ratio_en ratio_fast ratio_slow
 let ratio = vecmin(ratios)
 

@@ -35,10 +35,10 @@ Rlon   lon_s  lon  50
 
 Xdut  lop lon pd swp swn vddlo 0  pf_lobuf
 
-XMswp1  0 swp 0 0  sg13_lv_nmos w=8u l=0.13u ng=4
-XMswp2  0 swp 0 0  sg13_lv_nmos w=8u l=0.13u ng=4
-XMswn1  0 swn 0 0  sg13_lv_nmos w=8u l=0.13u ng=4
-XMswn2  0 swn 0 0  sg13_lv_nmos w=8u l=0.13u ng=4
+XMswp1  0 swp 0 0  sg13_lv_nmos w=12u l=0.13u ng=1
+XMswp2  0 swp 0 0  sg13_lv_nmos w=12u l=0.13u ng=1
+XMswn1  0 swn 0 0  sg13_lv_nmos w=12u l=0.13u ng=1
+XMswn2  0 swn 0 0  sg13_lv_nmos w=12u l=0.13u ng=1
 Cwswp   swp  0  20f
 Cwswn   swn  0  20f
 

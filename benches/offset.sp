@@ -30,10 +30,12 @@ Cloadn   ifn      0        1p
 
 .control
 save ifp ifn
-tran 10p 80n
-* mean over 100 LO periods at the end of the record
+* Mean over the last 29 LO periods of 24 ns. In an 80 ns run of one sample
+* this window read 0.025 mV below the last 100 periods, at 30 % of the
+* CPU. The offset's sigma is several mV.
+tran 10p 24n
 let vdiff = v(ifp) - v(ifn)
-meas tran vos_v avg vdiff from=39.016n to=80n
+meas tran vos_v avg vdiff from=12.115n to=24n
 let vos_mv = 1e3*vos_v
 echo "vos_mv = $&vos_mv"
 .endc

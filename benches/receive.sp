@@ -2,13 +2,16 @@
 * ----------------------------------------------------------------------------
 * receive.sp   Whole front end from power-down, tone on
 * ----------------------------------------------------------------------------
+
+* receive.sh assembles and runs this deck after the settled copy, receive_ref.sp.
 .include $ROOT/cells/pf_coils.spice
 .include $ROOT/cells/pf_analog.spice
 .include $ROOT/cells/pf_top.spice
 .include $ROOT/cells/pf_seq_cosim.spice
 
-* PD falls at tpd, pd_to_ref_ns before a rising REF edge
-.param tpd      = 50n
+* PD falls at tpd, pd_to_ref_ns before a rising REF edge. The operating
+* point is the power-down state, so 10 ns in it is enough.
+.param tpd      = 10n
 
 * looser than the other benches: 1e-4 made the co-simulation report time reversal
 .options reltol=1e-3
@@ -18,7 +21,7 @@
 .param tone     = 2m
 
 * ============================================================================
-* Wake-up copy, pf_top from power-down
+* Front end from power-down
 * ============================================================================
 Vlna     vddlna   0        {vdd}
 Vmx      vddmx    0        {vdd}
@@ -32,7 +35,7 @@ Vlop     lops     0        pulse(0 {vdd} 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo
 Rlop     lops     lop      50
 Vlon     lons     0        pulse({vdd} 0 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
 Rlon     lons     lon      50
-Vref     refs     0        pulse(0 {vdd} {pd_to_ref_ns*1n-0.5n} 1n 1n 24n 50n)
+Vref     refs     0        pulse(0 {vdd} {tpd+pd_to_ref_ns*1n-0.5n} 1n 1n 24n 50n)
 Rref     refs     ref      50
 Vpd      pds      0        pwl(0 {vdd} {tpd-0.5n} {vdd} {tpd+0.5n} 0)
 Rpd      pds      pd       50
@@ -48,49 +51,25 @@ Cloadp   ifp      0        1p
 Cloadn   ifn      0        1p
 Crdy     rdy      0        10f
 
-* ============================================================================
-* Reference copy, settled bias and LO running from the start
-* ============================================================================
-Vlnar    vddlnar  0        {vdd}
-Vmxr     vddmxr   0        {vdd}
-Vlor     vddlor   0        {vdd}
-Vbbr     vddbbr   0        {vdd}
-Var      vddar    0        {vdd}
-
-Vrfr     rfsr     0        sin(0 {tone} 2.45e9)
-Rrfr     rfsr     rfinr    50
-Vlopr    lopsr    0        pulse(0 {vdd} 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
-Rlopr    lopsr    lopr     50
-Vlonr    lonsr    0        pulse({vdd} 0 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
-Rlonr    lonsr    lonr     50
-Vctlr    ens      0        {vdd}
-Renr     ens      enr      50
-Rprer    0        prer     50
-Rclampr  0        clampr   50
-Rpdr     0        pdr      50
-
-Xref     rfinr lopr lonr pdr gt0 gt1 enr prer clampr ifpr ifnr
-+        vddlnar vddmxr vddlor vddbbr vddar 0                     pf_analog
-Rloadr   ifpr     ifnr     2k
-Cloadpr  ifpr     0        1p
-Cloadnr  ifnr     0        1p
-
 .control
-save @vlna[i] @vmx[i] @vlo[i] @vbb[i] @va[i] ifp ifn rdy pd @vlnar[i] @vmxr[i] ifpr ifnr
+save @vlna[i] @vmx[i] @vlo[i] @vbb[i] @va[i] ifp ifn rdy pd
 * An XSPICE device makes ngspice cut trtol to 1 for the whole circuit, which
 * ran slower in a 40 ns test. Set it back to the usual 7.
 set xtrtol=7
-tran 10p 750n
+
+* RDY rises 450 ns after PD at the latest, and the gain and power windows
+* (the last two IF periods) must start after it, so the run stops 660 ns
+* after PD. The post refuses a record that ends sooner.
+tran 10p 670n
+rusage time tranpoints traniter
 linearize
 let i_lna = -@vlna[i]
 let i_mx  = -@vmx[i]
 let i_lo  = -@vlo[i]
 let i_bb  = -@vbb[i]
 let i_a   = -@va[i]
-let r_lna = -@vlnar[i]
-let r_mx  = -@vmxr[i]
 set wr_singlescale
 set wr_vecnames
-wrdata receive.txt i_lna i_mx i_lo i_bb i_a ifp ifn rdy pd r_lna r_mx ifpr ifnr
+wrdata receive.txt i_lna i_mx i_lo i_bb i_a ifp ifn rdy pd
 .endc
 .end

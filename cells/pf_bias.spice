@@ -21,7 +21,7 @@ XM4     PG     PG   VDDA   VDDA   sg13_lv_pmos w=8u  l=1u ng=2    $ unit mirror,
 * Outputs
 * ----------------------------------------------------------------------------
 XMLNA   IB_LNA PG   VDDA   VDDA   sg13_lv_pmos w=40u l=1u ng=10   $ 5 units, 100 uA precharges the LNA DC block fast
-XMMX    IB_MX  PG   VDDA   VDDA   sg13_lv_pmos w=8u  l=1u ng=2    $ one unit
+XMMX    IB_MX  PG   VDDA   VDDA   sg13_lv_pmos w=16u l=1u ng=4    $ two units, the mixer replica runs at 1/6
 XMBB    IB_BB  PG   VDDA   VDDA   sg13_lv_pmos w=8u  l=1u ng=2    $ one unit
 
 * ----------------------------------------------------------------------------

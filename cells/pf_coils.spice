@@ -6,7 +6,7 @@
 
 .subckt pf_coils RFIN LG LS DRN VDDLNA SECP SECN CT VSS
 .param omega = {2*3.14159265*2.44e9}
-.param lgate = 11.5n  qgate = 10
+.param lgate = 10n    qgate = 10
 .param ldeg  = 0.6n   qdeg  = 10
 .param lpri  = 3n     lhalf = 1.5n  qbal = 8
 .param khalf = 0.645  ksec  = 0.7

@@ -130,3 +130,68 @@ fix and what covers it in this project.
        precharge leaves no slow tail.
      - receive bench, rows wake_settle and wake_lna_current, and
        tests/test_receive_post.py, which replays the case and reads 588 ns
+
+2. Review before the core was drawn
+===================================
+
+The first circuit was reviewed again before layout, with lna and receive runs
+in the device state that the extraction writes (pre_layout = 0, one device a
+finger, rfmode = 1 where the schematic's gate net has it). The table below
+gives the five findings and what covers each in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - pre_layout = 0 on one ng = 20 instance of M1 moved S11 at ff_cold
+       from -17.6 to -6.8 dB. Written one device a finger, as extracted, the
+       shift is small, because each finger carries its own junctions.
+     - minor
+     - The match is judged on the extraction, and the schematic writes
+       every multi-finger device as ng = 1 with m equal to its fingers.
+     - row s11 on the extracted core at the four corners (lna bench)
+   * - DR15
+     - The RF model on one ng = 20 instance gives NF 3.65 dB at ss_hot,
+       because the model multiplies the gate resistance by the finger
+       count. Written finger by finger it reads 2.47 dB, but S11 moves to
+       -9.7 dB at ff_cold before any wiring.
+     - serious
+     - rfmode = 1 on M1, written as five fingers of 40 um. The input was
+       retuned to Lg = 11.75 nH on the schematic and Cgs on the extraction
+       (doc/failures.rst, sections 1.5 and 1.7). M2 and the
+       transconductors stay on the default model.
+     - rows s11 and lna_nf on the extracted core at the four corners
+   * - DR16
+     - The IF node and the switch bind at 1.14 V and 85 C with bcs
+       resistors, which no corner of the specification reaches: 0.816 V and
+       57 mV at ff.
+     - serious
+     - Transconductor current cut by a fifth, loads 590 ohm, switch halves
+       12 um (doc/failures.rst, section 1.4).
+     - rows headroom_if_hot_low and headroom_switch_hot_low, and the
+       crossing table doc/crossings.rst
+   * - DR17
+     - With every finger simulated as its own device, and the RF model on
+       M1 and M2, one receive run took 1504 CPU s at tt, and eight such
+       runs take CI past 30 minutes.
+     - serious
+     - M1 five fingers with the RF model, M2 five, each transconductor six,
+       each switch half one. The settled reference is a short run of its
+       own, and every record is cut to what its rows need
+       (doc/failures.rst, section 6.3).
+     - CPU time of the whole signoff run, printed by CI for each
+       configuration
+   * - DR18
+     - A layout fault aimed at an lna row crashes instead of being caught,
+       because only nets labelled in the top cell can be probed, and a
+       fault without a build step keeps the clean GDS.
+     - serious
+     - casc, gate, srcp and srcn are labelled in the top cell. The layout
+       fault is aimed at LVS and remakes the GDS.
+     - [[fault]] lo_gates_swapped in signoff/pf_core.toml

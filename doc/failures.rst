@@ -11,7 +11,9 @@ block, in the order they were met. The figures come from `signoff sim` runs
 of the bench named, on the schematic netlists, made between commits 3b9b630
 and 620c6ff. Those in sections 3 and 4 come from the block benches
 bias_start, lobuf and bbsf in scratch configurations that list only their own
-cell, some of them at ff with 85 C.
+cell, some of them at ff with 85 C. Sections 1.4 to 1.7, 3.5 and 6.3 come
+from runs on the working tree after commit 85d1edf, on the finger-split
+schematic and then on the extracted core, as each entry says.
 
 1. LNA and mixer core
 =====================
@@ -38,7 +40,55 @@ The lna bench at ss_hot reads 0.852 V on the IF node against the 0.85 V
 limit and 46 mV across the switches against 50 mV. The constant-gm bias
 raises the transconductor current at hot, where gm/ID falls. Both rows are
 met, but with little margin, and the load or the transconductor ratio will
-need trimming when the corners are closed.
+need trimming when the corners are closed. Section 1.4 gives the fix.
+
+1.4 IF node short at the hot low-supply crossing
+------------------------------------------------
+At ff, 1.14 V and 85 C with bcs resistors, which no corner of the
+specification reaches, the lna bench read 0.816 V on the IF node and 57 mV
+across the switches. The constant-gm bias gives the most current there,
+because I RL grows as 1/(beta R). The transconductor current was cut by about
+a fifth and the loads went from 630 to 590 ohm, and each switch half was
+widened from 8 to 12 um. The same crossing now reads 0.879 V and 29 mV (rows
+headroom_if_hot_low and headroom_switch_hot_low), at a cost of about 1.5 dB
+of conversion gain (receive at tt, 21.27 dB against 22.78 dB).
+
+1.5 Input match moved by the RF model
+-------------------------------------
+With the kit's RF model on M1, written as ten fingers of 20 um, the lna bench
+read S11 of -9.5, -10.2, -11.2 and -8.9 dB at tt, ss_hot, ss_cold and ff_cold,
+and -8.4 dB at the hot low-supply crossing. The RF model adds gate-drain and
+gate-source charge that the default model lacks. A sweep of the gate coil and
+of Cgs on copies of the lna deck put the match at Lg = 11.75 nH and Cgs of
+10.5 um a side, which reads -13.3 to -15.1 dB over the same five cases. The
+noise figure at ss_hot stayed at 2.50 dB.
+
+1.6 Mixer replica with narrower fingers
+---------------------------------------
+Splitting the transconductors into few long fingers left the centre-tap
+replica at 5 um against fingers of 25 um, so the mixer current would move
+with the width-dependent threshold. The replica is now one finger of the
+transconductors' 12.5 um at a ratio of 1 to 6, fed by two units of the bias
+mirror. A first try with 25 um fingers needed four units, whose gate load
+slowed the bias settling to 105.9 ns at ss_hot against 100 ns. With two
+units it reads 89.3 ns.
+
+1.7 Match shifted by the extraction
+-----------------------------------
+The first extraction of the drawn core read S11 of -14.9, -13.4, -12.6 and
+-15.6 dB at tt, ss_hot, ss_cold and ff_cold with Cgs of 10.5 um a side. The
+gate wiring adds capacitance from the gate to the source and to ground, which
+lowers the real part of the input. A sweep of Cgs on copies of the extracted
+lna decks centred the match at 9.75 um, and the layout script and the
+schematic were changed to it. The extraction then read -16.6, -15.9, -15.1
+and -15.8 dB, and -15.1 dB at ff with 1.14 V and 85 C.
+
+When M1 went to five fingers of 40 um (section 6.3) the extraction read
+-14.1, -14.5, -14.3 and -12.7 dB, and -12.5 dB at the crossing. A sweep of
+the gate coil and Cgs on the extracted decks showed that a smaller coil with
+a larger Cgs widens the match, and put it at Lg = 10 nH and Cgs of 13 um a
+side. The extraction now reads -18.3, -16.2, -15.3 and -16.1 dB, and -15.8 dB
+at the crossing, with a noise figure of 2.57 dB at ss_hot.
 
 2. Coils
 ========
@@ -82,6 +132,16 @@ Long lv NMOS devices have a low threshold, and the core device leaked
 0.22 uA at ff and 85 C with PG at VDDA, against 0.3 uA for the block. A
 short switch now opens the rppd foot in power-down, and the start-up
 devices share a switched foot. The block reads 0.010 uA.
+
+3.5 Start-up ratio wrong under mismatch
+---------------------------------------
+A first 30-sample run of bias_start at tt read ratios from 0.914 to 0.9998,
+with 6 samples under 0.97. Every low value came from the ramped copies, whose
+currents were divided by the operating point of the enable copy. Under
+mismatch the three copies draw different devices, so the ratio showed their
+mismatch and no start-up fault. Each copy now has its own operating point,
+from the ramp sources' dc values with .nodeset at the running state, and the
+30 samples read 0.99965 to 0.99984.
 
 4. LO buffer and followers
 ==========================
@@ -153,7 +213,7 @@ print step also capped the time step, and reltol was 1e-4. The bench now
 sets xtrtol to 7, leaves the time step free and uses reltol = 1e-3. The
 wake-up and reference copies still take several minutes for 750 ns, because
 each of about 190 PSP devices is evaluated at about 5,000 points for every
-40 ns. This is above the 4 minutes that the plan allows, and stays open.
+40 ns. Section 6.3 gives the later changes.
 
 6.2 Measures that failed silently
 ---------------------------------
@@ -162,3 +222,19 @@ single-frequency noise run selected the wrong plot, control-mode `meas`
 does not accept `par()`, and a measure window named a parameter. Each one
 voided its run rather than passing, and each was rewritten with plain
 vectors.
+
+6.3 Receive and offset runs too slow on the extracted core
+----------------------------------------------------------
+With the core extracted, one finger a device and the RF model on ten fingers
+of M1, one receive run at tt took 777 CPU s (634 s for the wake-up, 143 s for
+the settled reference), against 485 s on the finger-split schematic. A whole
+run of signoff/potash_front.toml took 7,856 CPU s, above the 7,200 s that the
+project allows for the whole signoff run of CI. The cost was cut in three
+steps. The settled reference became a 250 ns run of its own beside the wake
+record, instead of a second copy over the whole record. The records were cut
+to what the rows need (PD at 10 ns, the wake-up record 660 ns after PD, the
+reference 220 ns, the offset runs 24 ns). M1 went from ten fingers of 20 um to
+five of 40 um, because the RF model adds internal nodes to every finger, and
+a 150 ns part of the wake-up run took 174, 155 and 138 CPU s with ten RF
+fingers, five RF fingers and ten default fingers.
+

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """Plot the wake-up of one receive run.
 
-Usage: python3 tools/plot_receive.py RUN_FOLDER OUTPUT.png "caption"
+Usage: python3 tools/plot_receive.py RUN_FOLDER OUTPUT.png "caption" [VDD]
 """
 
 import os
@@ -25,7 +25,11 @@ import receive_post  # noqa: E402
 
 def main():
     folder, output, caption = sys.argv[1], sys.argv[2], sys.argv[3]
-    columns = measure.read_wrdata(os.path.join(folder, "receive.txt"), receive_post.COLUMNS)
+    vdd = float(sys.argv[4]) if len(sys.argv) > 4 else 1.2
+    columns = measure.read_wrdata(os.path.join(folder, "receive.txt"), receive_post.WAKE_COLUMNS)
+    reference = measure.read_wrdata(os.path.join(folder, "receive_ref.txt"),
+                                    receive_post.REFERENCE_COLUMNS)
+    finals = receive_post.figures(columns, reference, vdd)
     time = columns["time"]
     grid, _ = measure.resample(time, time, receive_post.STEP_S)
 
@@ -35,20 +39,19 @@ def main():
                                      receive_post.SMOOTH_S)
         return values[0] * 1e9, values[1]
 
+    # finals of the settled reference run, dashed
     figure, axes = plt.subplots(4, 1, figsize=(6.4, 6.4), sharex=True)
     t, lna = smooth("i_lna")
-    _, lna_ref = smooth("r_lna")
     axes[0].plot(t, lna * 1e3, label="wake")
-    axes[0].plot(t, lna_ref * 1e3, "--", label="settled reference")
+    axes[0].axhline(finals["final_lna"] * 1e3, ls="--", color="C1", label="settled reference")
     axes[0].set_ylabel("LNA mA")
     axes[0].legend(fontsize=7, loc="lower right")
     t, mixer = smooth("i_mx")
-    _, mixer_ref = smooth("r_mx")
     axes[1].plot(t, mixer * 1e3)
-    axes[1].plot(t, mixer_ref * 1e3, "--")
+    axes[1].axhline(finals["final_mx"] * 1e3, ls="--", color="C1")
     axes[1].set_ylabel("mixer mA")
     axes[2].plot(time * 1e9, (columns["ifp"] + columns["ifn"]) / 2)
-    axes[2].plot(time * 1e9, (columns["r_ifp"] + columns["r_ifn"]) / 2, "--")
+    axes[2].axhline(finals["final_cm"], ls="--", color="C1")
     axes[2].set_ylabel("output CM V")
     axes[3].plot(time * 1e9, columns["pd"], label="PD")
     axes[3].plot(time * 1e9, columns["rdy"], label="RDY")
