@@ -37,10 +37,49 @@ assemble() {
 # The short reference goes first, so a deck error shows before the long run.
 # ngspice can finish with exit 0 after an aborted transient, so its log is
 # read as well.
+#
+# The Icarus shim of d_cosim can deadlock on its first step (both threads in
+# a condition wait, no CPU used). A run whose CPU time has not moved over
+# three polls 20 s apart is killed and started again, three tries at most.
+# A live run always uses CPU, so this never cuts a slow one short.
+poll_s=${RECEIVE_POLL_S:-20}
+
+cpu_ticks() {
+    awk '{print $14 + $15}' "/proc/$1/stat" 2>/dev/null
+}
+
+run_ngspice() {
+    local name=$1 pid last now still=0 second=0
+    ngspice -b "$name.run.sp" > "$name.log" 2>&1 &
+    pid=$!
+    last=$(cpu_ticks "$pid")
+    while kill -0 "$pid" 2>/dev/null; do
+        sleep 1
+        second=$((second + 1))
+        ((second % poll_s == 0)) || continue
+        now=$(cpu_ticks "$pid")
+        [[ -z $now ]] && break
+        if [[ $now == "$last" ]]; then still=$((still + 1)); else still=0; fi
+        last=$now
+        if ((still >= 3)); then
+            kill "$pid"
+            wait "$pid" 2>/dev/null
+            return 75
+        fi
+    done
+    wait "$pid"
+}
+
 simulate() {
-    local name=$1
+    local name=$1 try status
     rm -f "$name.txt"
-    if ! ngspice -b "$name.run.sp" > "$name.log" 2>&1; then
+    for try in 1 2 3; do
+        status=0
+        run_ngspice "$name" || status=$?
+        ((status == 75)) || break
+        echo "receive: $name used no CPU over 3 polls, try $try of 3 stopped" >&2
+    done
+    if ((status != 0)); then
         echo "receive: ngspice failed on $name, see $SIGNOFF_DIR/$name.log" >&2
         exit 1
     fi

@@ -202,6 +202,18 @@ tick, so the shim dropped it again and the counter was never reset. The kick
 lasts 2 ns, and the wrapper's own deck shows PRE for 100 ns from s and RDY
 403 and 449 ns after PD at tt and ss_cold.
 
+5.5 Co-simulation deadlock on the first step
+--------------------------------------------
+In a CI run of commit 7e93fd2, one of the eight receive runs (tt,
+pd_to_ref_ns = 2) stopped on its first transient step after the operating
+point and used no CPU for 25 minutes. gdb showed ngspice's main thread in
+cr_yield_to_sim and the shim's run_vvp thread each waiting on a condition,
+a lost wake-up in the Icarus shim of d_cosim. The other seven runs, and
+about 30 receive runs before it, went through. No root cause in the project
+was found, and the shim is part of ngspice. benches/receive.sh now stops a
+run whose CPU time does not move over three polls 20 s apart and starts it
+again, three tries at most, and says so on its error output.
+
 6. Benches
 ==========
 

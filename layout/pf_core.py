@@ -112,6 +112,13 @@ def path(level, *points, width=0.3):
         wire(level, x1, y1, x2, y2, width)
 
 
+def riser(x, y, low, track, landing):
+    """Stack from Metal low to Metal3, run up or down to the track, land on it."""
+    stack(x, y, low, 3)
+    wire(3, x, y, x, track)
+    stack(x, track, *landing)
+
+
 # ============================================================================
 # Kit cells
 # ============================================================================
@@ -336,18 +343,9 @@ for name, centre in ROW:
     for side in (-1, 1):
         half = Mos("Mt", side * centre - 0.915, ROW_Y, mirror=side > 0)
         gate_net, source_net, drain_net = NETS[name]
-        x, y = half.gate
-        stack(x, y, 1, 3)
-        wire(3, x, y, x, gate_net)
-        stack(x, gate_net, 2, 3)
-        x, y = half.source
-        stack(x, y, 1, 3)
-        wire(3, x, y, x, source_net)
-        stack(x, source_net, 2, 3)
-        x, y = half.drain
-        stack(x, y, 2, 3)
-        wire(3, x, y, x, drain_net)
-        stack(x, drain_net, 3, 4)
+        riser(*half.gate, 1, gate_net, (2, 3))
+        riser(*half.source, 1, source_net, (2, 3))
+        riser(*half.drain, 2, drain_net, (3, 4))
         for net, x in ((gate_net, half.gate[0]), (source_net, half.source[0]), (drain_net, half.drain[0])):
             ends[net].append(x)
 
@@ -384,14 +382,8 @@ for side, net_y, name in ((-1, IFP_Y, "IFP"), (1, IFN_Y, "IFN")):
     stack(x, VSS_LOW, 2, 3)
 
     load = Res("Rl", side * 16.8 - 1.0, 46.0)
-    x, y = load.a
-    stack(x, y, 1, 3)
-    wire(3, x, y, x, net_y)
-    stack(x, net_y, 3, 4)
-    x, y = load.b
-    stack(x, y, 1, 3)
-    wire(3, x, y, x, VDDMX_Y)
-    stack(x, VDDMX_Y, 2, 3)
+    riser(*load.a, 1, net_y, (3, 4))
+    riser(*load.b, 1, VDDMX_Y, (2, 3))
 
 wire(4, -IF_X, IFP_Y, max(ends[IFP_Y]), IFP_Y)
 wire(4, min(ends[IFN_Y]), IFN_Y, IF_X, IFN_Y)

@@ -256,7 +256,7 @@ esac
 """
 
 
-def run_script(tmp_path, mode):
+def run_script(tmp_path, mode, poll_s="20"):
     tools = tmp_path / "tools"
     tools.mkdir()
     fake = tools / "ngspice"
@@ -273,7 +273,8 @@ def run_script(tmp_path, mode):
                        SIGNOFF_NETLIST=str(run / "cells.spice"),
                        SIGNOFF_CORNER="tt",
                        SIGNOFF_VDD="1.2",
-                       SIGNOFF_PD_TO_REF_NS="2")
+                       SIGNOFF_PD_TO_REF_NS="2",
+                       RECEIVE_POLL_S=poll_s)
     return subprocess.run(["bash", os.path.join("benches", "receive.sh")],
                           cwd=os.path.join(HERE, ".."), env=environment,
                           capture_output=True, text=True)
@@ -302,3 +303,29 @@ def test_script_inlines_root(tmp_path):
     assert "$ROOT" not in deck
     assert "pf_seq.vvp" in deck
     assert ".subckt pf_top" in deck
+
+
+# The deck that deadlocks sleeps without CPU on its first try only.
+HANG_ONCE = """tries=$SIGNOFF_DIR/$2.tries
+echo x >> "$tries"
+if [[ $2 == receive.run.sp ]]; then
+    [[ $(wc -l < "$tries") == 1 ]] && exec sleep 60
+    exit 1
+fi
+echo "0 1" > $record"""
+
+
+def test_script_restarts_a_deadlocked_run(tmp_path):
+    result = run_script(tmp_path, HANG_ONCE, poll_s="1")
+    assert "receive used no CPU over 3 polls, try 1 of 3 stopped" in result.stderr
+    assert (tmp_path / "run" / "receive.run.sp.tries").read_text().count("x") == 2
+    assert "ngspice failed on receive," in result.stderr
+    assert result.returncode != 0
+
+
+def test_script_gives_up_after_three_deadlocks(tmp_path):
+    result = run_script(tmp_path, "exec sleep 60", poll_s="1")
+    assert "receive_ref used no CPU over 3 polls, try 3 of 3 stopped" in result.stderr
+    assert "ngspice failed on receive_ref" in result.stderr
+    assert result.returncode != 0
+
