@@ -16,6 +16,8 @@ expand() {
     while IFS= read -r line || [[ -n $line ]]; do
         if [[ $line =~ ^\.include[[:space:]]+\$ROOT/([^[:space:]]+) ]]; then
             expand "$root/${BASH_REMATCH[1]}"
+        elif [[ $line == *sim_args* ]]; then
+            printf '%s\n' "${line//\$ROOT\/build\//}"
         else
             printf '%s\n' "${line//\$ROOT/$root}"
         fi
@@ -93,6 +95,10 @@ simulate() {
         exit 1
     fi
 }
+
+# ngspice lowercases the strings of a .model line, so the sequencer's image
+# is linked into the run folder and named there without the project's path.
+ln -sf "$root/build/pf_seq.vvp" pf_seq.vvp
 
 assemble receive_ref "receive reference at $SIGNOFF_CORNER, pd_to_ref_ns $SIGNOFF_PD_TO_REF_NS"
 assemble receive     "receive wake-up at $SIGNOFF_CORNER, pd_to_ref_ns $SIGNOFF_PD_TO_REF_NS"

@@ -301,7 +301,8 @@ def test_script_inlines_root(tmp_path):
     run_script(tmp_path, "exit 1")
     deck = (tmp_path / "run" / "receive.run.sp").read_text()
     assert "$ROOT" not in deck
-    assert "pf_seq.vvp" in deck
+    assert 'sim_args=["pf_seq.vvp"]' in deck
+    assert (tmp_path / "run" / "pf_seq.vvp").is_symlink()
     assert ".subckt pf_top" in deck
 
 
