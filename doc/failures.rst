@@ -90,6 +90,16 @@ a larger Cgs widens the match, and put it at Lg = 10 nH and Cgs of 13 um a
 side. The extraction now reads -18.3, -16.2, -15.3 and -16.1 dB, and -15.8 dB
 at the crossing, with a noise figure of 2.57 dB at ss_hot.
 
+1.8 LNA current above its budget
+--------------------------------
+The LNA current at tt rose from 3.4 mA on the first schematic to 4.1 mA with
+M1 as ten fingers of 20 um and 4.8 mA with five of 40 um (receive runs,
+final_lna), against 3.0 mA in the power budget. The 1:30 mirror's diode is
+one finger of 6.6 um, and narrow and wide fingers differ in threshold, so the
+ratio follows M1's finger width. Every row holds with the higher current, and
+active power at tt is 9.03 mW against 12 mW (CI run of commit 473ca61). The
+mirror is left as it is, and the deviation is listed in the README.
+
 2. Coils
 ========
 
@@ -249,4 +259,12 @@ reference 220 ns, the offset runs 24 ns). M1 went from ten fingers of 20 um to
 five of 40 um, because the RF model adds internal nodes to every finger, and
 a 150 ns part of the wake-up run took 174, 155 and 138 CPU s with ten RF
 fingers, five RF fingers and ten default fingers.
+
+6.4 Sequencer image not found from a clone with capitals in its path
+--------------------------------------------------------------------
+Once the receive bench assembled its own decks, a CI run in a clone under
+/tmp/ci.PO4O logged that /tmp/ci.po4o/main/build/pf_seq.vvp could not be
+opened, and d_cosim ran with no inputs or outputs. ngspice lowercases the
+strings of a .model line. benches/receive.sh now links the image into the
+run folder and names it there without a path.
 
