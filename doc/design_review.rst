@@ -163,9 +163,9 @@ gives the five findings and what covers each in this project.
        -9.7 dB at ff_cold before any wiring.
      - serious
      - rfmode = 1 on M1, written as five fingers of 40 um. The input was
-       retuned to Lg = 11.75 nH on the schematic and Cgs on the extraction
-       (doc/failures.rst, sections 1.5 and 1.7). M2 and the
-       transconductors stay on the default model.
+       retuned on the schematic and again on the extraction, to Lg = 10 nH
+       and Cgs of 13 um a side (doc/failures.rst, sections 1.5 and 1.7).
+       M2 and the transconductors stay on the default model.
      - rows s11 and lna_nf on the extracted core at the four corners
    * - DR16
      - The IF node and the switch bind at 1.14 V and 85 C with bcs
