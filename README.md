@@ -97,10 +97,13 @@ tools/plot_receive.py. The dashed lines are the finals of the settled reference 
 
 The CI run above took 914 s on 8 cores, of which `signoff run` took 100 s on signoff/pf_core.toml
 and 781 s on signoff/potash_front.toml. It used 6,497 CPU s in all (108 CPU minutes, from
-/usr/bin/time around `.ci/run`, the unit tests and the build included), within the 120 CPU minutes
-that the project allows the whole signoff run so that a 2-core machine also passes CI. One receive
-run at tt took 549 CPU s there (437 s for the wake-up, 112 s for the settled reference). All times
-were measured on this project's 8-core development machine, which also runs its CI.
+/usr/bin/time around `.ci/run`, the unit tests and the build included). One receive run at tt took
+549 CPU s there (437 s for the wake-up, 112 s for the settled reference). A second clean-clone run,
+of commit 136dc3a with the same circuits and benches, gave every figure unchanged but took 1,023 s
+and 7,239 CPU s (121 CPU minutes), and 640 CPU s for the same receive run. The project allows the
+whole signoff run 120 CPU minutes, so that a 2-core machine also passes CI, and the CPU sum sits at
+that budget. It stays on signoff/pending (ci_cpu). All times were measured on this project's 8-core
+development machine, which also runs its CI.
 
 ## 4. Drawn core
 
@@ -204,3 +207,4 @@ signoff/pending with their reasons, and CI prints that list. The follower sinks'
 headroom budget's 0.12 V, which is also listed there. The LNA draws 4.8 mA at tt against the power
 budget's 3.0 mA, because its 6.6 um mirror device no longer matches the 40 um fingers of M1
 (doc/failures.rst, section 1.8). Every row holds with it, and active power is 9.0 mW against 12 mW.
+The CPU sum of CI sits at the project's 120-minute budget (section 3).
