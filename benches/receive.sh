@@ -10,7 +10,8 @@ cd "$SIGNOFF_DIR"
 
 # Deck assembly
 # signoff does not rewrite command decks, so every .include $ROOT/... is
-# inlined here with $ROOT replaced, one level deeper for the sequencer's image.
+# inlined here with $ROOT replaced. The sequencer's image keeps no path,
+# because it is linked into the run folder below.
 expand() {
     local line
     while IFS= read -r line || [[ -n $line ]]; do

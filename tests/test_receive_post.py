@@ -71,9 +71,7 @@ def exponential(start, tau):
 
 def test_normal_wake():
     # LNA current rises with tau 20 ns from 150 ns: 3 % band 70 ns later
-    def wake(t):
-        return np.where(t < 150e-9, 0.0, 1 - np.exp(-(t - 150e-9) / 20e-9))
-
+    wake = exponential(150e-9, 20e-9)
     result = receive_post.figures(*record(wake, rdy_at=PD_FALL + 420e-9), VDD)
     expected_settle = 150e-9 + 20e-9 * math.log(1 / 0.03) - PD_FALL
     assert result["settle_ns"] == pytest.approx(expected_settle * 1e9, abs=2)
