@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------------
+# test_model.py   Known-answer tests of the stage model
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+import skrf
+
+from potash import model
+from potash.measure import MeasureError
+
+
+def db(factor):
+    return 10 * math.log10(factor)
+
+
+# ============================================================================
+# Cascades
+# ============================================================================
+
+def test_friis_known_both_orders():
+    # F 2 with 10 dB of gain ahead of F 11, then the other way round
+    quiet = model.Stage("quiet", math.sqrt(10), 2.0, math.inf)
+    noisy = model.Stage("noisy", 1.0, 11.0, math.inf)
+    assert model.friis([quiet, noisy]) == pytest.approx(3.0)
+    assert model.friis([noisy, quiet]) == pytest.approx(12.0)
+
+
+def test_friis_single_stage():
+    stage = model.Stage("only", 5.0, 1.5, math.inf)
+    assert model.friis([stage]) == pytest.approx(1.5)
+
+
+def test_iip3_cascade_known_both_orders():
+    # 20 dB of voltage gain ahead of a 1 V stage refers it to 0.1 V
+    first = model.Stage("first", 10.0, 1.0, 2.0)
+    second = model.Stage("second", 1.0, 1.0, 1.0)
+    assert model.cascade_iip3([first, second]) == pytest.approx(1 / math.sqrt(0.25 + 100))
+    assert model.cascade_iip3([second, first]) == pytest.approx(1 / math.sqrt(1 + 0.25))
+
+
+def test_iip3_linear_stage_drops_out():
+    linear = model.Stage("linear", 3.0, 1.0, math.inf)
+    limiting = model.Stage("limiting", 1.0, 1.0, 0.6)
+    assert model.cascade_iip3([linear, limiting]) == pytest.approx(0.2)
+
+
+def test_gain_and_offset_carried():
+    first = model.Stage("first", 4.0, 1.0, math.inf, offset=0.01)
+    second = model.Stage("second", 0.5, 1.0, math.inf, offset=-0.002)
+    assert model.cascade_gain([first, second]) == pytest.approx(2.0)
+    assert model.output_offset([first, second]) == pytest.approx(0.003)
+    assert model.output_offset([second, first]) == pytest.approx(0.002)
+
+
+# ============================================================================
+# Units
+# ============================================================================
+
+def test_available_power_of_port_tone():
+    # 2 mV EMF behind 50 ohm is 10 nW available
+    assert model.available_dbm(2e-3) == pytest.approx(-50.0)
+    assert model.delivered_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_noise_factor_from_density():
+    source = math.sqrt(4 * model.BOLTZMANN * model.T0 * model.R0)
+    assert model.noise_factor(source) == pytest.approx(1.0)
+    assert db(model.noise_factor(math.sqrt(2) * source)) == pytest.approx(3.0103, abs=1e-3)
+
+
+# ============================================================================
+# Stage figures
+# ============================================================================
+
+def test_odd_terms_of_known_polynomial():
+    x = np.linspace(0.3, 0.5, 101)
+    u = x - 0.4
+    y = 1.0 + 2.0 * u + 7.0 * u ** 2 - 30.0 * u ** 3 + 40.0 * u ** 4
+    first, third = model.odd_terms(x, y)
+    assert first == pytest.approx(2.0, rel=1e-6)
+    assert third == pytest.approx(-30.0, rel=1e-6)
+    assert model.iip3_from_terms(first, third) == pytest.approx(math.sqrt(4 / 3 * 2 / 30))
+
+
+def test_iip3_catches_factor_of_two():
+    weak = model.iip3_from_terms(1.0, -1.0)
+    strong = model.iip3_from_terms(1.0, -2.0)
+    assert db(weak ** 2 / strong ** 2) == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_odd_terms_refuses_garbled_sweep():
+    with pytest.raises(MeasureError):
+        model.odd_terms([0, 1, 2], [0, 1, 2])
+    x = np.linspace(0, 1, 21)
+    y = x.copy()
+    y[4] = np.nan
+    with pytest.raises(MeasureError):
+        model.odd_terms(x, y)
+    with pytest.raises(MeasureError):
+        model.iip3_from_terms(0.0, 1.0)
+
+
+def tee(series_in, shunt, series_out, frequency):
+    z = np.array([[series_in + shunt, shunt], [shunt, series_out + shunt]], dtype=complex)
+    z = np.broadcast_to(z, (frequency.size, 2, 2))
+    s = skrf.network.z2s(z, z0=50)
+    return model.lna_network(frequency, s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1])
+
+
+def test_two_port_gains_of_resistive_tee():
+    frequency = np.array([2.40e9, 2.45e9, 2.50e9])
+    network = tee(20.0, 100.0, 30.0, frequency)
+
+    # forward, port 2 open: divider of the shunt against source and series arm
+    assert model.lna_voltage_gain(network, 2.45e9) == pytest.approx(100 / (50 + 20 + 100))
+
+    # reverse, port 1 loaded by the source
+    middle = 100 * 70 / (100 + 70)
+    expected = middle / (30 + middle) * 50 / 70
+    assert model.lna_reverse_gain(network, 2.45e9) == pytest.approx(expected)
+
+
+def test_two_port_refuses_frequency_off_grid():
+    network = tee(20.0, 100.0, 30.0, np.array([2.40e9, 2.45e9, 2.50e9]))
+    with pytest.raises(MeasureError):
+        model.lna_voltage_gain(network, 2.60e9)
+    with pytest.raises(MeasureError):
+        model.lna_voltage_gain(network, 2.43e9)
+
+
+# ============================================================================
+# Time constants
+# ============================================================================
+
+def test_time_constant_of_delayed_exponential():
+    time = np.linspace(0, 400e-9, 40001)
+    value = 1.0 + 0.2 * np.exp(-(time - 50e-9) / 30e-9)
+    value[time < 50e-9] = 1.0
+    tau, start, excursion = model.time_constant(time, value, 1.0)
+    assert tau == pytest.approx(30e-9, rel=0.01)
+    assert start == pytest.approx(50e-9, abs=1e-10)
+    assert excursion == pytest.approx(0.2)
+    settle = model.settle_estimate(start, tau, excursion, 0.002)
+    assert settle == pytest.approx(50e-9 + 30e-9 * math.log(100), rel=0.01)
+
+
+def test_time_constant_starts_after_clamped_stretch():
+    time = np.linspace(0, 300e-9, 30001)
+    value = 0.9 - 0.9 * np.exp(-(time - 150e-9) / 2e-9)
+    value[time < 150e-9] = 0.0
+    tau, start, _ = model.time_constant(time, value, 0.9)
+    assert start == pytest.approx(150e-9, abs=1e-10)
+    assert tau == pytest.approx(2e-9, rel=0.02)
+
+
+def test_time_constant_sign_of_excursion_ignored():
+    time = np.linspace(0, 200e-9, 20001)
+    rising = 1.0 - 0.5 * np.exp(-time / 20e-9)
+    falling = 1.0 + 0.5 * np.exp(-time / 20e-9)
+    assert model.time_constant(time, rising, 1.0)[0] == pytest.approx(20e-9, rel=0.01)
+    assert model.time_constant(time, falling, 1.0)[0] == pytest.approx(20e-9, rel=0.01)
+
+
+def test_time_constant_refuses_record_that_has_not_decayed():
+    time = np.linspace(0, 10e-9, 101)
+    value = np.exp(-time / 100e-9)
+    with pytest.raises(MeasureError):
+        model.time_constant(time, value, 0.0)
+    with pytest.raises(MeasureError):
+        model.time_constant(time, np.ones_like(time), 1.0)
