@@ -102,3 +102,18 @@ clean:
 
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# ----------------------------------------------------------------------------
+# Long transistor runs and datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: twotone gain_trim plots
+
+twotone: deps all
+	$(PYTHON) tools/twotone.py
+
+gain_trim: deps all
+	$(PYTHON) tools/gain_trim.py
+
+plots: deps all
+	$(PYTHON) tools/plot_datasheet.py

@@ -102,7 +102,7 @@ XCifn    IFN     VSS     cap_cmim w=36.5u l=36.5u
 * ============================================================================
 * Gain trim
 * ============================================================================
-* a branch is on while its GT bit is low; code 3 is full gain, code 2 is 1 dB down
+* a branch is on while its GT bit is low. Code 3 is full gain, code 2 is 0.7 dB down.
 XRta1    IFP     ta1     VSS     rppd w=0.5u l=10u b=0
 XMta     ta1     GT0     ta2     VDDMX   sg13_lv_pmos w=2u    l=0.13u ng=1
 XRta2    ta2     IFN     VSS     rppd w=0.5u l=10u b=0
