@@ -268,3 +268,60 @@ opened, and d_cosim ran with no inputs or outputs. ngspice lowercases the
 strings of a .model line. benches/receive.sh now links the image into the
 run folder and names it there without a path.
 
+
+6.5 Step controls tried on the receive runs
+-------------------------------------------
+To bring the CPU sum of CI back under its budget once the model bench was
+added, the settled reference run at tt was repeated by hand with the
+truncation tolerance raised from 7 to 15 and to 30, and with trapezoidal
+integration in place of Gear. It took 29,011 time points with the deck's own
+settings, 27,933 with trtol at 15 or 30 and 27,933 with trapezoidal
+integration, and between 101 and 117 CPU s in each case. The step is held by
+the LO edges and not by the truncation error, so none of these settings was
+kept.
+
+7. Model bench
+==============
+
+7.1 Comparison run at the header's tolerance
+--------------------------------------------
+The first model bench ran its chain and mixer runs at the reltol of 1e-4 that
+signoff's header sets for every deck. The 130 ns chain run took 31,303 time
+points, and the whole bench 284 CPU s at tt. With the receive bench's reltol
+of 1e-3, the chain run took 17,151 points and 71 CPU s, and the chain's
+conversion gain read 21.46 dB, as in the receive bench, against 21.58 dB at
+1e-4. The model's own gain moved from 21.63 to 21.65 dB. A read of the same
+record over windows starting at 5, 15 and 20 ns showed the LO start gone by
+20 ns, so the chain run was cut to 120 ns.
+
+7.2 Block files written into the project's root
+-----------------------------------------------
+signoff starts a command bench in the project's root. The first model bench
+wrote its decks, logs and records there, where the runs of the four corners
+would have overwritten each other's files. This was seen when the datasheet
+plot script looked for the records in the run folder and found none. The
+bench now changes into $SIGNOFF_DIR before it writes anything, and fails if
+that is not set.
+
+7.3 S-parameters and operating-point values in ngspice control
+--------------------------------------------------------------
+ngspice's wrs2p stopped with "No Rbase vector given" after an sp analysis
+with port sources, so the block run writes the real and imaginary parts of
+each S-parameter with wrdata and the model builds the scikit-rf network
+itself. Vectors made in the operating-point plot cannot be read once an AC
+or noise plot is current, so the gate and IF operating points that set the
+DC sweeps are kept as control variables.
+
+7.4 Model IIP3 above the transistors
+------------------------------------
+The two-tone transistor run at tt (``make twotone``, -45 dBm a tone) gave an
+IIP3 of -17.68 dBm, where the model gives -14.46 dBm, so the model is 3.2 dB
+optimistic. Two causes were ruled out on the model's own DC sweeps at tt.
+The mixer's third-order term moved the mixer IIP3 by under 0.1 dB for fit
+ranges from 20 mV to 0.2 V and fit orders from 3 to 7. The LNA term is
+expansive where the mixer term is compressive, so the coherent sum of the
+cascade is already the larger of the two ways to add them. The cause was not
+found. The model's static terms leave out the reactive and switching
+nonlinearities of the running mixer, which are the likely place to look. The
+transistors meet the iip3 row at tt with 2.3 dB to spare, and were not run
+at the other corners.

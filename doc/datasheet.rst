@@ -1,0 +1,326 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   Potash-Front receive front end datasheet
+.. ---------------------------------------------------------------------------
+
+=========================
+Potash-Front datasheet
+=========================
+
+1. Description
+==============
+
+Potash-Front is a 2.4 GHz low-IF receive front end, delivered as a hard
+macro on IHP SG13G2 with sg13_lv MOS at 1.2 V. It takes a 50 ohm antenna
+signal from 2.40 to 2.48 GHz and a 2.44 GHz differential LO, and drives a
+10 MHz differential IF into 2 kohm and 1 pF a side. It powers down between
+bursts and raises RDY within 500 ns after PD falls.
+
+The antenna signal passes an inductively degenerated cascode LNA whose load
+is a centre-tapped balun. The balun drives a double-balanced
+switched-transconductor mixer whose LO switches sit at the ground rail under
+the transconductors, so the stack fits 1.2 V. The IF leaves through NMOS
+source followers with a power-down clamp. An inverter chain squares and gates
+the LO, a beta-multiplier feeds every bias, and a sequencer clocked by the
+gated reference enables the bias, releases the clamp and then raises RDY.
+
+::
+
+   RFIN -- Lg --+-- Cdc -- M1 -- M2 --+ primary     secondary +-- gm quad -- IF -- followers -- IFP, IFN
+                |          |          |       BALUN (CT)      |      |                 + clamps
+                |          Ls       VDDLNA          CT bias --+   switch quad -- LO buffer -- LOP, LON
+   REF -- OR2(PD) -- pf_seq -- bias_en, pre, clamp, RDY              pf_bias -- every block
+
+The cells are listed below. pf_core is drawn, and every bench simulates its
+extraction. The other blocks are simulated as schematics with estimated wire
+capacitance.
+
+====================  ===============================================================
+Cell                  Content
+====================  ===============================================================
+pf_core               LNA M1 and M2, DC block, gate bias mirror, 30 kohm gate resistor
+                      and precharge switch, tank de-Q resistor, transconductors, switch
+                      quad, loads, IF capacitors and gain trim (drawn)
+pf_lobuf              Two inverter chains, each opened by a NOR with PD
+pf_bbsf               NMOS followers, sinks, PMOS drain switches and output clamps
+pf_bias               Beta-multiplier with start-up, power-down switches and mirrors
+pf_coils              Lumped gate coil (10 nH, Q 10), degeneration coil and balun
+                      (Q 8, k 0.7), outside the drawn core
+pf_seq                Wake-up sequencer in SystemVerilog
+====================  ===============================================================
+
+2. Pins
+=======
+
+Every supply pin is at the same voltage. The supplies are kept apart so that
+each block's current can be measured.
+
+==================================  =========  ================================================
+Pin                                 Direction  Function
+==================================  =========  ================================================
+RFIN                                input      50 ohm antenna port, 2.40 to 2.48 GHz
+LOP, LON                            input      2.44 GHz differential LO, VSS to VDD square wave
+REF                                 input      20 MHz reference clock
+PD                                  input      Power-down, high turns the macro off
+GT[1:0]                             input      Static gain trim, code 2 is the default
+IFP, IFN                            output     10 MHz IF into 2 kohm differential, 1 pF a side
+RDY                                 output     High once the outputs are valid
+VDDLNA, VDDMX, VDDLO, VDDBB, VDDA   supply     LNA, mixer loads, LO buffer, followers, bias
+                                               and logic, 1.14 to 1.26 V
+VSS                                 ground     Common ground
+==================================  =========  ================================================
+
+PD must be high while the supply ramps and for 100 ns after it reaches
+1.14 V, because the sequencer's flip-flops have no power-on reset.
+
+3. Electrical characteristics
+=============================
+
+Every row holds at the four corners below unless the row names fewer. The
+wake-up rows are run with PD falling 2 ns and 48 ns before a REF edge, which
+gives the earliest and the latest RDY.
+
+=======  =======  ======  ==========  ============================
+Corner   Process  Supply  Temp        Resistors, capacitors, HBT
+=======  =======  ======  ==========  ============================
+tt       tt       1.20 V  27 C        typical
+ss_hot   ss       1.14 V  85 C        wcs
+ss_cold  ss       1.14 V  -20 C       wcs
+ff_cold  ff       1.26 V  -20 C       bcs
+=======  =======  ======  ==========  ============================
+
+3.1 Specification rows
+----------------------
+
+The rows of the specification are listed below. The tt column gives both
+REF phases where a row runs at both. The source column says whether a figure
+comes from the model, from transistors with pf_core extracted, or from a
+block schematic.
+
+.. generated: specification
+.. end generated
+
+3.2 Design rows
+---------------
+
+The design's own rows hold the headroom, calibration, start-up, mismatch and
+power-up cases of the plan review (doc/design_review.rst). The last row is
+judged in signoff/pf_core.toml on the drawn core alone.
+
+.. generated: own
+.. end generated
+
+3.3 Curves
+----------
+
+The LNA's input match and noise figure at tt are plotted below from the
+model bench's block run, which holds the extracted core.
+
+.. image:: lna_s11_nf.png
+
+The conversion gain against RF frequency is taken from the model with the LO
+tuned 10 MHz below each frequency, and against the input level from the
+model's cascade IIP3 with a third-order characteristic.
+
+.. image:: cg_frequency.png
+
+.. image:: cg_level.png
+
+The plots are made by tools/plot_datasheet.py (``make plots``).
+
+4. Model
+========
+
+The model in potash/model.py describes the chain as three stages, each with a
+voltage gain, a noise factor, an input IP3 and an offset, all referred to
+50 ohm. The gains multiply, the noise factors cascade by Friis, and the
+inverse squares of the IP3 amplitudes add at the input. The bench ``model``
+(benches/model.py) takes each stage's figures from short block runs at the
+corner that signoff gives:
+
+* the LNA as a two-port from RFIN to the mixer gates (S-parameters read into
+  scikit-rf, with the mixer inside), its noise from .noise, and its IIP3 from
+  the odd-order terms of M1's drain current, referred to the port through the
+  gate-source voltage gain of the match,
+* the mixer's conversion gain from a 45 ns run at 2.48 GHz (40 MHz IF),
+  carried to 10 MHz by the IF node's impedance, and its IIP3 from the
+  transconductors' odd-order terms about the centre-tap bias,
+* the followers' gain from an AC run and their compression from a DC sweep,
+* the LO at the gates and at the IF nodes from the mixer run, carried to the
+  outputs by the followers' gain at 2.44 GHz and back to RFIN by the LNA's
+  reverse transfer,
+* the wake-up from the time constants of the LNA and mixer currents and the
+  output common mode in a run with the enables stepped and the LO static.
+
+The same bench runs the whole analog chain for 120 ns with a 2.45 GHz tone
+and compares its conversion gain with the model's (row model_agreement). The
+mixer is clocked and ngspice has no periodic noise analysis, so the cascade
+noise figure is an estimate: the output noise density at 10 MHz with the LO
+static is referred to the gates by the conversion gain. The image band at
+2.43 GHz reaches the IF too, because the macro has no image rejection, and
+the figure of row cascade_nf includes it.
+
+The stage figures at tt are listed below.
+
+.. generated: model
+.. end generated
+
+With nominal devices the double-balanced mixer cancels its LO feedthrough,
+so the LO figures above sit at the numerical floor. The offset with mismatch
+is the offset bench's (row bb_offset_sigma).
+
+A two-tone transistor run at tt is too long for CI. ``make twotone`` runs it
+and records its IIP3 beside the model's in doc/twotone.rst. On 5c53c54 with
+the changes of this delivery, two tones of -45 dBm at 2.455 and 2.460 GHz gave
+-17.68 dBm on transistors, where the model gives -14.46 dBm. The model is
+therefore 3.2 dB optimistic at tt, and the transistors meet the row's
+-20 dBm with 2.3 dB to spare. The cause of the difference was not found, and
+the transistors were not run at the other corners.
+
+5. Gain trim
+============
+
+GT[1:0] switch two rppd branches across the mixer IF nodes. A branch is on
+while its bit is low. The conversion gain of each code at tt is listed below,
+from ``make gain_trim`` on 5c53c54 with the changes of this delivery
+(doc/gain_trim.rst), on transistors with pf_core extracted.
+
+====  ===  ===  ==================  ======================
+Code  GT1  GT0  Conversion gain     Step from code 2
+====  ===  ===  ==================  ======================
+0     0    0    20.15 dB            -1.31 dB
+1     0    1    20.75 dB            -0.70 dB
+2     1    0    21.46 dB            0 (default)
+3     1    1    22.16 dB            +0.70 dB
+====  ===  ===  ==================  ======================
+
+6. Power-down and wake-up
+=========================
+
+In power-down the bias is off, the LNA gate, the cascode gate and the centre
+tap are pulled to VSS, the LO switches are held off, and the follower outputs
+are clamped to VSS. REF enters through an OR2 with PD and each LO chain
+starts with a NOR with PD, so a clock parked at any level draws nothing.
+
+PD falling is synchronised by two flip-flops on the gated REF, so bias_en
+rises at s, 50 to 100 ns after PD falls. The sequence is given below.
+
+==========  ==================================================
+Time        Event
+==========  ==================================================
+s           bias_en rises, LNA gate precharge starts
+s + 100 ns  precharge ends
+s + 150 ns  clamp released
+s + 350 ns  RDY rises
+==========  ==================================================
+
+The wake-up at tt is plotted below (receive bench, PD 2 ns before a REF
+edge), made by tools/plot_receive.py. The dashed lines are the finals of the
+settled reference run.
+
+.. image:: wake_tt.png
+
+7. Sequencer
+============
+
+The sequencer (rtl/pf_seq.sv) is checked by a self-checking Icarus bench
+(benches/seq_sim.sh) and taken through the kit's stock OpenROAD flow by
+flow/seq_flow.sh with the slow and fast Liberty corners in one run and a 5 %
+derate. REF is a 50 ns clock on refg. PD is asynchronous: its release reaches
+only the synchroniser's first stage, so it is bounded by a 20 ns maximum delay
+in place of a recovery check, and it has no hold relation to REF. The
+outputs are constrained 10 ns before the next REF edge. The slack and route
+figures are rows seq_setup_slack, seq_hold_slack and seq_route above.
+
+8. Crossings and mismatch
+=========================
+
+Each block's shortest bench was run once at ten crossings that the CI
+corners leave out, all at 1.14 V (doc/crossings.rst, ``make crossings`` on
+commit cb64f9c with pf_core extracted). Every row that signoff judged there
+was met. The closest figures are listed below.
+
+=================  ===============  =====================  ==================
+Row                Limit            Closest at a crossing  Where
+=================  ===============  =====================  ==================
+headroom_if        at least 0.85 V  0.879 V                ff, bcs, 85 C
+headroom_switch    at most 50 mV    29.0 mV                ff, bcs, 85 C
+headroom_lna       at least 0.40 V  0.463 V                ss, bcs, -20 C
+s11                at most -7 dB    -14.7 dB               ff, wcs, -20 C
+lna_nf             at most 3.5 dB   2.57 dB                ss, wcs, 85 C
+bias_settle        at most 100 ns   89.3 ns                ss, wcs, 85 C
+=================  ===============  =====================  ==================
+
+Mismatch is run with 30 fixed-seed samples at tt. The bias start-up holds in
+every sample (row bias_startup_mismatch), and the baseband offset sigma before
+trim is row bb_offset_sigma. Every finger of the extracted core draws its own
+mismatch.
+
+9. Drawn core
+=============
+
+pf_core is drawn by layout/pf_core.py, one klayout.db script that places the
+kit's PCells one at a time and joins them with straight wires, and checked in
+signoff/pf_core.toml by the kit's DRC deck, LVS and a capacitance extraction.
+The switch quad is one common-centroid ABBA row, each transconductor is split
+into two halves mirrored about the mixer's axis, and the LO enters from the
+edge opposite the LNA with equal runs to each half of the quad.
+
+=====================================  ========================================
+Figure                                 Value
+=====================================  ========================================
+Area                                   22,027 um2 (198.4 um by 110.8 um)
+Wiring capacitance, extracted          394.6 fF
+Extracted devices                      47 nmos fingers, 6 pmos, 9 rppd, 7 cap_cmim
+=====================================  ========================================
+
+.. image:: pf_core_layout.png
+
+10. Planted faults
+==================
+
+Each fault below is a patch that signoff applies to a copy of the project.
+Each must fail its check, which passes without it.
+
+==================  ============================================  ==================
+Fault               Slip                                          Caught by
+==================  ============================================  ==================
+lo_gates_swapped    two LO gate wires of the quad exchanged       LVS (pf_core.toml)
+deq_left_out        tank de-Q resistor left out of schematic      row iip3 (model)
+                    and layout
+kick_cap_to_ground  start-up kick capacitor tied to VSS           row bias_startup
+rdy_early           RDY one reference period early                row seq_bench
+==================  ============================================  ==================
+
+11. Simulation notes
+====================
+
+The sequencer runs in the transient benches as an Icarus Verilog image under
+ngspice's d_cosim, with bridges whose delays and edges are set and a kit
+sg13g2_buf_2 driving each output into the analog blocks. Its logic therefore
+draws no supply current there, and active power counts only the OR2 and the
+four output buffers of the logic. The wrapper inverts its two inputs for the
+first 2 ns through an internal source that drives only a digital gate,
+because the co-simulation drops levels it receives at time zero. The
+power-down and power-up benches use the Yosys netlist on sg13g2 cells instead, so
+their flip-flops leak and power up as transistors.
+
+The receive bench is two ngspice runs at each corner and REF phase, driven by
+benches/receive.sh. The wake-up run holds pf_top from power-down (PD falls at
+10 ns) and ends 660 ns after PD, two IF periods after the latest RDY. The
+settled reference is a 220 ns run of pf_analog alone, enabled with the LO
+running, whose last two 100 ns windows give the finals. The script restarts a
+run that uses no CPU over three polls 20 s apart (three tries at most),
+because the Icarus shim can deadlock on its first step.
+
+The noise figure comes from .noise on the LNA with the LO static, and the
+50 ohm source is held at 290 K at every corner through dtemp. The conversion
+gain and the wake-up come from transients, in which ngspice's devices make no
+noise.
+
+12. Unmet rows and open items
+=============================
+
+The rows that the last run did not meet are listed below with their figures.
+
+.. generated: unmet
+.. end generated

@@ -1,0 +1,244 @@
+# ----------------------------------------------------------------------------
+# datasheet_tables.py   Datasheet tables from the last signoff runs
+# ----------------------------------------------------------------------------
+"""Usage: python3 tools/datasheet_tables.py RUN_NAME
+
+Rewrites the blocks of doc/datasheet.rst that lie between the lines
+'.. generated: NAME' and '.. end generated' from build/signoff/*/ as the last
+`signoff run` of each configuration left them. RUN_NAME names that run in
+the text (for example 'the CI run of 1a2b3c4'). A missing report, row or
+block fails.
+"""
+
+import csv
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT      = Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc/datasheet.rst"
+CONFIGS   = {"potash_front": "signoff/potash_front.toml", "pf_core": "signoff/pf_core.toml"}
+
+# how each bench's figures are made
+SOURCE = {
+    "receive":    "transistors, pf_core extracted",
+    "lna":        "transistors, pf_core extracted",
+    "pdcurrent":  "transistors, pf_core extracted",
+    "powerup":    "transistors, pf_core extracted",
+    "offset":     "transistors, pf_core extracted",
+    "model":      "model, blocks with pf_core extracted",
+    "coils":      "lumped coil models",
+    "bias_start": "schematic",
+    "lobuf":      "schematic",
+    "bbsf":       "schematic",
+    "core":       "transistors, pf_core extracted",
+    "seq_sim":    "RTL in Icarus",
+    "seq_flow":   "stock OpenROAD flow",
+}
+
+STAGE_FIGURES = [
+    ("lna_gain_db",   "LNA voltage gain, port EMF to mixer gates", "dB"),
+    ("lna_nf_db",     "LNA noise figure", "dB"),
+    ("lna_iip3_dbm",  "LNA IIP3, from M1's odd-order terms", "dBm"),
+    ("lna_s11_db",    "S11 at 2.45 GHz", "dB"),
+    ("mixer_cg_db",   "Mixer conversion gain, gates to IF nodes", "dB"),
+    ("mixer_nf_db",   "Mixer and followers, noise figure at the gates", "dB"),
+    ("mixer_iip3_mv", "Mixer IIP3 at the gates, differential peak", "mV"),
+    ("bb_gain_db",    "Follower gain at 10 MHz, loaded", "dB"),
+    ("bb_iip3_mv",    "Follower IIP3, differential peak", "mV"),
+    ("bb_p1db_mv",    "Follower 1 dB compression, differential peak", "mV"),
+    ("cg_db",         "Conversion gain, model", "dB"),
+    ("cg_chain_db",   "Conversion gain, chain on transistors", "dB"),
+    ("iip3_dbm",      "Cascade IIP3", "dBm"),
+    ("nf_dsb_db",     "Cascade noise figure, double side band", "dB"),
+    ("nf_db",         "Cascade noise figure, image folded in", "dB"),
+    ("offset_mv",     "Output offset, nominal devices", "mV"),
+    ("lo_out_mv",     "LO at the outputs, differential peak", "mV"),
+    ("lo_port_dbm",   "LO back at RFIN", "dBm"),
+    ("wake_ns",       "Wake-up from time constants, latest REF phase", "ns"),
+]
+
+
+def fail(message):
+    print(f"datasheet_tables: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ============================================================================
+# Inputs
+# ============================================================================
+
+def load_config(path):
+    """A configuration with its includes folded in, rows and benches listed."""
+    data = tomllib.loads((ROOT / path).read_text())
+    rows, benches = [], []
+    for included in [data.get("include")] if isinstance(data.get("include"), str) else data.get("include", []):
+        more = load_config(included)
+        rows += more["rows"]
+        benches += more["benches"]
+    rows += data.get("spec", [])
+    benches += data.get("bench", [])
+    return {"rows": rows, "benches": benches}
+
+
+def load_run(name):
+    folder = ROOT / "build/signoff" / name
+    try:
+        report = json.loads((folder / "report.json").read_text())
+        with open(folder / "spec/values.csv") as handle:
+            values = list(csv.DictReader(handle))
+    except (OSError, ValueError) as error:
+        fail(f"cannot read the {name} run: {error}")
+    status = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    return report, values, status
+
+
+def model_figures():
+    logs = sorted((ROOT / "build/signoff/potash_front/spec/model").glob("tt*/command.log"))
+    if not logs:
+        fail("no model run at tt")
+    figures = {}
+    for line in logs[0].read_text().splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# ============================================================================
+# Formatting
+# ============================================================================
+
+def number(value):
+    if value == 0:
+        return "0"
+    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))) - 1)
+    return f"{value:,.{min(digits, 4)}f}"
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {number(row['min'])}")
+    if "max" in row:
+        parts.append(f"at most {number(row['max'])}")
+    text = ", ".join(parts) or "none"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def table(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    for line in lines:
+        out.append("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())
+    out.append(rule)
+    return out
+
+
+# ============================================================================
+# Tables
+# ============================================================================
+
+def row_lines(rows, values, status):
+    lines, unmet = [], []
+    for row in rows:
+        name = row["name"]
+        bench = row["figure"].split(".")[0]
+        found = [value for value in values if value["row"] == name]
+        item = status.get(name)
+        if item is None:
+            fail(f"row {name} is not in the report")
+        unit = row.get("unit", "")
+        if not found:
+            lines.append([name, limit(row), "", "", "not measured", SOURCE.get(bench, bench)])
+            if not row.get("stretch"):
+                unmet.append((name, item["text"]))
+            continue
+        # mismatch samples give only their worst
+        typical = [float(value["value"]) for value in found
+                   if value["where"].startswith("tt") and "sample" not in value["where"]]
+        figures = [float(value["value"]) for value in found]
+        higher_is_worse = "max" in row and "min" not in row
+        if "min" in row and "max" in row:
+            worst = max(figures, key=lambda figure: max(row["min"] - figure, figure - row["max"]))
+        elif higher_is_worse:
+            worst = max(figures)
+        else:
+            worst = min(figures)
+        where = next(value["where"] for value in found if float(value["value"]) == worst)
+        tt_text = " / ".join(number(figure) for figure in dict.fromkeys(typical))
+        lines.append([name, f"{limit(row)} {unit}".strip(), f"{tt_text} {unit}".strip(),
+                      f"{number(worst)} {unit}".strip(), where, SOURCE.get(bench, bench)])
+        if item["status"] != "pass" and not row.get("stretch"):
+            unmet.append((name, item["text"]))
+    return lines, unmet
+
+
+def blocks(run_name):
+    front = load_config(CONFIGS["potash_front"])
+    core = load_config(CONFIGS["pf_core"])
+    locked = load_config("signoff/potash_front.limits.toml")["rows"]
+    locked_names = {row["name"] for row in locked}
+    own = [row for row in front["rows"] if row["name"] not in locked_names]
+
+    _, front_values, front_status = load_run("potash_front")
+    _, core_values, core_status = load_run("pf_core")
+
+    header = ["Row", "Limit", "tt", "Worst", "Worst at", "Source"]
+    spec_lines, spec_unmet = row_lines(locked, front_values, front_status)
+    own_lines, own_unmet = row_lines(own, front_values, front_status)
+    core_lines, core_unmet = row_lines(core["rows"], core_values, core_status)
+
+    figures = model_figures()
+    stage_lines = []
+    for key, about, unit in STAGE_FIGURES:
+        if key not in figures:
+            fail(f"the model run printed no {key}")
+        stage_lines.append([about, f"{number(figures[key])} {unit}"])
+
+    unmet = spec_unmet + own_unmet + core_unmet
+    unmet_lines = [f"* {name}: {text}" for name, text in unmet] or ["Every row is met."]
+
+    note = f".. Written by tools/datasheet_tables.py from {run_name}."
+    return {
+        "specification": [note, ""] + table(header, spec_lines),
+        "own":           [note, ""] + table(header, own_lines + core_lines),
+        "model":         [note, ""] + table(["Figure (tt)", "Value"], stage_lines),
+        "unmet":         [note, ""] + unmet_lines,
+    }
+
+
+def main():
+    if len(sys.argv) != 2:
+        fail("usage: datasheet_tables.py RUN_NAME")
+    generated = blocks(sys.argv[1])
+    text = DATASHEET.read_text().splitlines()
+    out, index, seen = [], 0, set()
+    while index < len(text):
+        line = text[index]
+        match = re.match(r"^\.\. generated: (\w+)$", line)
+        out.append(line)
+        index += 1
+        if not match:
+            continue
+        name = match.group(1)
+        if name not in generated:
+            fail(f"unknown block {name}")
+        while index < len(text) and text[index] != ".. end generated":
+            index += 1
+        if index == len(text):
+            fail(f"block {name} has no end")
+        out += [""] + generated[name] + [""]
+        seen.add(name)
+    missing = set(generated) - seen
+    if missing:
+        fail(f"doc/datasheet.rst lacks the blocks {', '.join(sorted(missing))}")
+    DATASHEET.write_text("\n".join(out) + "\n")
+
+
+if __name__ == "__main__":
+    main()
