@@ -97,6 +97,35 @@ comes from the model, from transistors with pf_core extracted, or from a
 block schematic.
 
 .. generated: specification
+
+.. Written by tools/datasheet_tables.py from a local signoff run of each configuration on commit eaf3519.
+
+================  ========================  ================  ==========  =======================  ====================================
+Row               Limit                     tt                Worst       Worst at                 Source
+================  ========================  ================  ==========  =======================  ====================================
+function_tt       at least 14 dB            21.46 dB          21.46 dB    tt pd_to_ref_ns=2        transistors, pf_core extracted
+conversion_gain   at least 14 dB            21.46 dB          18.77 dB    ss_cold pd_to_ref_ns=48  transistors, pf_core extracted
+wake_settle       at most 500 ns            205.9 / 251.9 ns  287.7 ns    ss_cold pd_to_ref_ns=48  transistors, pf_core extracted
+rdy_after_settle  at least 0 ns             197.2 ns          161.1 ns    ss_cold pd_to_ref_ns=2   transistors, pf_core extracted
+rdy_by            at most 500 ns            403.1 / 449.1 ns  449.1 ns    ss_hot pd_to_ref_ns=48   transistors, pf_core extracted
+active_power      at most 12 mW             9.034 mW          9.034 mW    tt pd_to_ref_ns=2        transistors, pf_core extracted
+pd_current        at most 5 uA              0.1698 uA         0.9363 uA   ff_cold temp=85          transistors, pf_core extracted
+s11               at most -7 dB             -18.26 dB         -15.35 dB   ss_cold                  transistors, pf_core extracted
+s11_stretch       at most -10 dB (stretch)  -18.26 dB         -15.35 dB   ss_cold                  transistors, pf_core extracted
+lna_nf            at most 3.5 dB            2.194 dB          2.571 dB    ss_hot                   transistors, pf_core extracted
+lna_stability     at least 1                1.024             1.023       ss_hot                   transistors, pf_core extracted
+bias_startup      at least 0.97             0.9997            0.9966      ss_hot                   schematic
+bb_offset_sigma   none (stretch)                              4.769 mV    tt, sigma of 30 samples  transistors, pf_core extracted
+model_agreement   at most 1 dB              0.192 dB          0.2705 dB   ss_hot                   model, blocks with pf_core extracted
+iip3              at least -20 dBm          -14.46 dBm        -14.46 dBm  tt                       model, blocks with pf_core extracted
+cascade_nf        at most 7 dB (stretch)    6.753 dB          7.897 dB    ss_hot                   model, blocks with pf_core extracted
+seq_bench         at most 0                 0                 0           tt                       RTL in Icarus
+seq_reset         at most 0                 0                 0           tt                       RTL in Icarus
+seq_setup_slack   at least 0 ns             9.372 ns          9.372 ns    tt                       stock OpenROAD flow
+seq_hold_slack    at least 0 ns             0.122 ns          0.122 ns    tt                       stock OpenROAD flow
+seq_route         at most 0                 0                 0           tt                       stock OpenROAD flow
+================  ========================  ================  ==========  =======================  ====================================
+
 .. end generated
 
 3.2 Design rows
@@ -107,6 +136,34 @@ power-up cases of the plan review (doc/design_review.rst). The last row is
 judged in signoff/pf_core.toml on the drawn core alone.
 
 .. generated: own
+
+.. Written by tools/datasheet_tables.py from a local signoff run of each configuration on commit eaf3519.
+
+=======================  ==================================  ================  ============  ========================  ==============================
+Row                      Limit                               tt                Worst         Worst at                  Source
+=======================  ==================================  ================  ============  ========================  ==============================
+nf_calibration           at least -0.01 dB, at most 0.01 dB  -1.51e-06 dB      -1.51e-06 dB  ss_cold                   transistors, pf_core extracted
+headroom_lna             at least 0.4 V                      0.5665 V          0.4803 V      ss_cold                   transistors, pf_core extracted
+headroom_if              at least 0.85 V                     0.9843 V          0.9153 V      ss_hot                    transistors, pf_core extracted
+headroom_switch          at most 0.05 V                      0.0182 V          0.02171 V     ss_hot                    transistors, pf_core extracted
+headroom_if_hot_low      at least 0.85 V                     0.8953 V          0.8795 V      ff_cold temp=85 vdd=1.14  transistors, pf_core extracted
+headroom_switch_hot_low  at most 0.05 V                      0.02477 V         0.02902 V     ff_cold temp=85 vdd=1.14  transistors, pf_core extracted
+headroom_baseband        at least 0.25 V                     0.4652 V          0.3867 V      ss_hot                    transistors, pf_core extracted
+coil_k                   at least 0.69, at most 0.71         0.6996            0.6996        tt                        lumped coil models
+coil_q_balun             at least 7.9, at most 8.1           8                 8             tt                        lumped coil models
+coil_q_gate              at least 9.9, at most 10.1          10                10            tt                        lumped coil models
+lo_buffer_current        at most 1.6 mA                      1.109 mA          1.208 mA      ff_cold                   schematic
+follower_release         at most 20 ns                       4.651 ns          5.333 ns      ss_hot                    schematic
+bias_kick_off            at most 1 %                         0.3262 %          0.4511 %      ff_cold                   schematic
+bias_overshoot           at most 3 %                         0 %               0 %           tt                        schematic
+bias_settle              at most 100 ns                      67.39 ns          89.34 ns      ss_hot                    schematic
+bias_startup_mismatch    at least 0.97                                         0.9997        tt sample 28              schematic
+wake_lna_current         at most 500 ns                      120.4 / 166.3 ns  287.7 ns      ss_cold pd_to_ref_ns=48   transistors, pf_core extracted
+powerup_state            at most 0                           0                 0             tt                        transistors, pf_core extracted
+powerup_current          at most 5 uA                        0.0203 uA         0.04236 uA    ff_cold                   transistors, pf_core extracted
+core_conversion_gain     at least 18 dB                      24.81 dB          22.37 dB      ss_cold                   transistors, pf_core extracted
+=======================  ==================================  ================  ============  ========================  ==============================
+
 .. end generated
 
 3.3 Curves
@@ -162,6 +219,33 @@ the figure of row cascade_nf includes it.
 The stage figures at tt are listed below.
 
 .. generated: model
+
+.. Written by tools/datasheet_tables.py from a local signoff run of each configuration on commit eaf3519.
+
+==============================================  =============
+Figure (tt)                                     Value
+==============================================  =============
+LNA voltage gain, port EMF to mixer gates       15.15 dB
+LNA noise figure                                2.193 dB
+LNA IIP3, from M1's odd-order terms             7.21 dBm
+S11 at 2.45 GHz                                 -19.56 dB
+Mixer conversion gain, gates to IF nodes        3.742 dB
+Mixer and followers, noise figure at the gates  16.6 dB
+Mixer IIP3 at the gates, differential peak      698.5 mV
+Follower gain at 10 MHz, loaded                 -3.263 dB
+Follower IIP3, differential peak                5807 mV
+Follower 1 dB compression, differential peak    1915 mV
+Conversion gain, model                          21.65 dB
+Conversion gain, chain on transistors           21.46 dB
+Cascade IIP3                                    -14.46 dBm
+Cascade noise figure, double side band          4.803 dB
+Cascade noise figure, image folded in           6.753 dB
+Output offset, nominal devices                  -2.183e-10 mV
+LO at the outputs, differential peak            0.00322 mV
+LO back at RFIN                                 -166 dBm
+Wake-up from time constants, latest REF phase   252.7 ns
+==============================================  =============
+
 .. end generated
 
 With nominal devices the double-balanced mixer cancels its LO feedthrough,
@@ -323,4 +407,29 @@ noise.
 The rows that the last run did not meet are listed below with their figures.
 
 .. generated: unmet
+
+.. Written by tools/datasheet_tables.py from a local signoff run of each configuration on commit eaf3519.
+
+* cascade_nf (stretch): missed on the schematic: 7.89662 dB (at most 7) at ss_hot; 4 values from 6.0819 to 7.8966, 2 outside
+
 .. end generated
+
+The stretch row cascade_nf gates nothing. Its estimate folds in the image
+band, because the macro has no image rejection. Without the image the same
+estimate reads 4.80 dB at tt (table of section 4).
+
+The items below are not rows of signoff, and stand in signoff/pending with
+their figures.
+
+* The follower sinks' VDSAT is 129 mV at tt and up to 151 mV at ff, 1.14 V,
+  85 C, above the 0.12 V of the headroom budget. In moderate inversion it
+  cannot fall much lower, and every sink's VDS stays at least 179 mV above it.
+* The CPU time of the whole CI run is above the project's budget of
+  120 CPU minutes. The figures are given in the README.
+
+Two further points are known. The LNA draws 4.8 mA at tt against the power
+budget's 3.0 mA, because the 6.6 um mirror device no longer matches the
+40 um fingers of M1 (doc/failures.rst, section 1.8). Every row holds with it,
+and active power is 9.0 mW against 12 mW. The model's cascade IIP3 is 3.2 dB
+above the two-tone transistor run at tt (section 4 and doc/failures.rst,
+section 7.4).

@@ -12,7 +12,6 @@ block fails.
 
 import csv
 import json
-import math
 import re
 import sys
 import tomllib
@@ -92,7 +91,16 @@ def load_run(name):
             values = list(csv.DictReader(handle))
     except (OSError, ValueError) as error:
         fail(f"cannot read the {name} run: {error}")
-    status = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    spec = report["checks"]["spec"]
+    status = {item["name"]: item for item in spec["items"]}
+
+    # stretch rows gate nothing and appear only as notes
+    for note in spec.get("notes", []):
+        match = re.match(r"^stretch row (\w+), (\w+) (.*)$", note)
+        if match:
+            met = match.group(2) in ("met", "measured")
+            status[match.group(1)] = {"status": "pass" if met else "fail",
+                                      "text": f"{match.group(2)} {match.group(3)}"}
     return report, values, status
 
 
@@ -113,18 +121,16 @@ def model_figures():
 # ============================================================================
 
 def number(value):
-    if value == 0:
-        return "0"
-    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))) - 1)
-    return f"{value:,.{min(digits, 4)}f}"
+    return f"{value:.4g}"
 
 
 def limit(row):
+    unit = row.get("unit", "")
     parts = []
     if "min" in row:
-        parts.append(f"at least {number(row['min'])}")
+        parts.append(f"at least {row['min']:g} {unit}".strip())
     if "max" in row:
-        parts.append(f"at most {number(row['max'])}")
+        parts.append(f"at most {row['max']:g} {unit}".strip())
     text = ", ".join(parts) or "none"
     return text + (" (stretch)" if row.get("stretch") else "")
 
@@ -155,8 +161,7 @@ def row_lines(rows, values, status):
         unit = row.get("unit", "")
         if not found:
             lines.append([name, limit(row), "", "", "not measured", SOURCE.get(bench, bench)])
-            if not row.get("stretch"):
-                unmet.append((name, item["text"]))
+            unmet.append((name, item["text"]))
             continue
         # mismatch samples give only their worst
         typical = [float(value["value"]) for value in found
@@ -170,11 +175,11 @@ def row_lines(rows, values, status):
         else:
             worst = min(figures)
         where = next(value["where"] for value in found if float(value["value"]) == worst)
-        tt_text = " / ".join(number(figure) for figure in dict.fromkeys(typical))
-        lines.append([name, f"{limit(row)} {unit}".strip(), f"{tt_text} {unit}".strip(),
+        tt_text = " / ".join(dict.fromkeys(number(figure) for figure in typical))
+        lines.append([name, limit(row), f"{tt_text} {unit}".strip() if typical else "",
                       f"{number(worst)} {unit}".strip(), where, SOURCE.get(bench, bench)])
-        if item["status"] != "pass" and not row.get("stretch"):
-            unmet.append((name, item["text"]))
+        if item["status"] != "pass":
+            unmet.append((name + (" (stretch)" if row.get("stretch") else ""), item["text"]))
     return lines, unmet
 
 
