@@ -253,9 +253,9 @@ so the LO figures above sit at the numerical floor. The offset with mismatch
 is the offset bench's (row bb_offset_sigma).
 
 A two-tone transistor run at tt is too long for CI. ``make twotone`` runs it
-and records its IIP3 beside the model's in doc/twotone.rst. On 5c53c54 with
-the changes of this delivery, two tones of -45 dBm at 2.455 and 2.460 GHz gave
--17.68 dBm on transistors, where the model gives -14.46 dBm. The model is
+and records its IIP3 beside the model's in doc/twotone.rst. On commit
+eaf3519, two tones of -45 dBm at 2.455 and 2.460 GHz gave -17.68 dBm on
+transistors, where the model gives -14.46 dBm. The model is
 therefore 3.2 dB optimistic at tt, and the transistors meet the row's
 -20 dBm with 2.3 dB to spare. The cause of the difference was not found, and
 the transistors were not run at the other corners.
@@ -265,8 +265,8 @@ the transistors were not run at the other corners.
 
 GT[1:0] switch two rppd branches across the mixer IF nodes. A branch is on
 while its bit is low. The conversion gain of each code at tt is listed below,
-from ``make gain_trim`` on 5c53c54 with the changes of this delivery
-(doc/gain_trim.rst), on transistors with pf_core extracted.
+from ``make gain_trim`` on commit eaf3519 (doc/gain_trim.rst), on
+transistors with pf_core extracted.
 
 ====  ===  ===  ==================  ======================
 Code  GT1  GT0  Conversion gain     Step from code 2
