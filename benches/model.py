@@ -197,6 +197,8 @@ def main():
         print(f"{name}_cpu_s = {seconds:.1f}")
     for name, value in evaluate(blocks).items():
         print(f"{name} = {value:.6g}")
+    print("model: nf_db and nf_dsb_db are estimates from .noise with the LO static, "
+          "because the mixer is clocked", file=sys.stderr)
 
 
 def evaluate(blocks):

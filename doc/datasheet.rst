@@ -98,7 +98,7 @@ block schematic.
 
 .. generated: specification
 
-.. Written by tools/datasheet_tables.py from a local signoff run of each configuration on commit eaf3519.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 6cdd283.
 
 ================  ========================  ================  ==========  =======================  ====================================
 Row               Limit                     tt                Worst       Worst at                 Source
@@ -137,7 +137,7 @@ judged in signoff/pf_core.toml on the drawn core alone.
 
 .. generated: own
 
-.. Written by tools/datasheet_tables.py from a local signoff run of each configuration on commit eaf3519.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 6cdd283.
 
 =======================  ==================================  ================  ============  ========================  ==============================
 Row                      Limit                               tt                Worst         Worst at                  Source
@@ -182,7 +182,8 @@ model's cascade IIP3 with a third-order characteristic.
 
 .. image:: cg_level.png
 
-The plots are made by tools/plot_datasheet.py (``make plots``).
+The three plots are made by tools/plot_datasheet.py (``make plots``), here
+from the model run at tt of the clean-clone CI run of commit 6cdd283.
 
 4. Model
 ========
@@ -220,7 +221,7 @@ The stage figures at tt are listed below.
 
 .. generated: model
 
-.. Written by tools/datasheet_tables.py from a local signoff run of each configuration on commit eaf3519.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 6cdd283.
 
 ==============================================  =============
 Figure (tt)                                     Value
@@ -298,8 +299,9 @@ s + 350 ns  RDY rises
 ==========  ==================================================
 
 The wake-up at tt is plotted below (receive bench, PD 2 ns before a REF
-edge), made by tools/plot_receive.py. The dashed lines are the finals of the
-settled reference run.
+edge), made by tools/plot_receive.py from the CI run of commit 473ca61. The
+receive figures of later runs are unchanged. The dashed lines are the finals
+of the settled reference run.
 
 .. image:: wake_tt.png
 
@@ -347,7 +349,10 @@ kit's PCells one at a time and joins them with straight wires, and checked in
 signoff/pf_core.toml by the kit's DRC deck, LVS and a capacitance extraction.
 The switch quad is one common-centroid ABBA row, each transconductor is split
 into two halves mirrored about the mixer's axis, and the LO enters from the
-edge opposite the LNA with equal runs to each half of the quad.
+edge opposite the LNA with equal runs to each half of the quad. The area
+below is signoff's figure from the CI run of 6cdd283, and the wiring
+capacitance and device counts were read from the extraction of 473ca61, whose
+layout script is unchanged since.
 
 =====================================  ========================================
 Figure                                 Value
@@ -408,7 +413,7 @@ The rows that the last run did not meet are listed below with their figures.
 
 .. generated: unmet
 
-.. Written by tools/datasheet_tables.py from a local signoff run of each configuration on commit eaf3519.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 6cdd283.
 
 * cascade_nf (stretch): missed on the schematic: 7.89662 dB (at most 7) at ss_hot; 4 values from 6.0819 to 7.8966, 2 outside
 
@@ -424,8 +429,8 @@ their figures.
 * The follower sinks' VDSAT is 129 mV at tt and up to 151 mV at ff, 1.14 V,
   85 C, above the 0.12 V of the headroom budget. In moderate inversion it
   cannot fall much lower, and every sink's VDS stays at least 179 mV above it.
-* The CPU time of the whole CI run is above the project's budget of
-  120 CPU minutes. The figures are given in the README.
+* The whole CI run took 161 CPU minutes, above the project's budget of
+  120 CPU minutes (README, section 5).
 
 Two further points are known. The LNA draws 4.8 mA at tt against the power
 budget's 3.0 mA, because the 6.6 um mirror device no longer matches the

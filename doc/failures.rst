@@ -98,7 +98,7 @@ final_lna), against 3.0 mA in the power budget. The 1:30 mirror's diode is
 one finger of 6.6 um, and narrow and wide fingers differ in threshold, so the
 ratio follows M1's finger width. Every row holds with the higher current, and
 active power at tt is 9.03 mW against 12 mW (CI run of commit 473ca61). The
-mirror is left as it is, and the deviation is listed in the README.
+mirror is left as it is, and the deviation is listed in the datasheet.
 
 2. Coils
 ========
