@@ -2,9 +2,9 @@
 .. datasheet.rst   Potash-Front receive front end datasheet
 .. ---------------------------------------------------------------------------
 
-=========================
+======================
 Potash-Front datasheet
-=========================
+======================
 
 1. Description
 ==============

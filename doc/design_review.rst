@@ -2,9 +2,9 @@
 .. design_review.rst   Plan review findings and their coverage
 .. ---------------------------------------------------------------------------
 
-=======================
+========================
 Potash-Front plan review
-=======================
+========================
 
 1. Findings
 ===========

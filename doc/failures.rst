@@ -2,9 +2,9 @@
 .. failures.rst   Design failures met and how each was fixed
 .. ---------------------------------------------------------------------------
 
-===========================
+============================
 Potash-Front design failures
-===========================
+============================
 
 Each entry gives what failed, its cause and the fix. Entries are grouped by
 block, in the order they were met. The figures come from `signoff sim` runs
