@@ -4,12 +4,13 @@
 """Usage: python3 tools/crossings.py, or make crossings from the project root."""
 
 import os
-import re
 import subprocess
 import sys
 import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+
+import simruns
 
 ROOT   = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CONFIG = "signoff/crossings/potash_front.toml"
@@ -21,21 +22,9 @@ BLOCKS = [("pf_core",  "lna"),
           ("pf_bbsf",  "bbsf"),
           ("pf_bias",  "bias_start")]
 
-FIGURE = re.compile(r"[\w.+-]+=\S.*")
-
-
-def git(*words):
-    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
-
-
 def describe(corner):
     passives = "/".join(sorted({corner.get(part, "typ") for part in ("res", "cap", "hbt")}))
     return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, {passives}"
-
-
-def escape(text):
-    text = re.sub(r"([\\*`|])", r"\\\1", text)
-    return re.sub(r"_(?=\W|$)", r"\\_", text)
 
 
 # ============================================================================
@@ -59,26 +48,17 @@ def judge(bench, corner):
 
     lines = output.splitlines()
     rows = [line for line in lines if line.startswith("row ")]
-    netlist = next((line for line in lines if line.startswith("Not a sign-off.")), "")
+    netlist = simruns.netlist_line(lines)
     last = next((line for line in reversed(lines) if line.strip()), f"exit status {done.returncode}")
 
-    # signoff prints one summary line for the plain run and one more for each
-    # mismatch or supply and temperature that a row asks for. A fault takes
-    # the place of the figures.
-    figures, faults = [], []
-    for line in lines:
-        match = re.match(rf"{re.escape(bench)} {re.escape(corner)}( [^:]*)?: (.*)$", line)
-        if not match:
-            continue
-        words = match.group(2).split(", ")
-        if not all(FIGURE.fullmatch(word) for word in words):
-            faults.append(match.group(2))
-            continue
-        if match.group(1):
-            figures.append(match.group(1).strip() + ":")
-        figures += [word.replace("=", " = ", 1) for word in words]
+    figures = []
+    summary, faults = simruns.summaries(lines, bench, corner)
+    for label, pairs in summary:
+        if label:
+            figures.append(label + ":")
+        figures += [f"{name} = {value}" for name, value in pairs]
 
-    failed = "; ".join(faults) or None
+    failed = "; ".join(text for _, text in faults) or None
     if not figures and not faults:
         failed = last
     elif done.returncode and not failed and not any(", missed" in row for row in rows):
@@ -94,13 +74,12 @@ def core_netlist(results):
     seen = set()
     for (bench, _), result in results.items():
         if bench == "lna" and result["netlist"]:
-            plain = re.match(r"Not a sign-off\. Schematic of ([^;]*);", result["netlist"])
-            seen.add("schematic" if plain and "pf_core" in plain.group(1).split(", ") else "extraction")
+            seen.add("schematic" if simruns.core_is_schematic(result["netlist"]) else "extraction")
     return " and ".join(sorted(seen)) or "unknown, as no lna run said"
 
 
 def cell(lines):
-    return "\n".join(("       | " if number else "| ") + escape(line) for number, line in enumerate(lines))
+    return "\n".join(("       | " if number else "| ") + simruns.escape(line) for number, line in enumerate(lines))
 
 
 def write(results, corners, commit):
@@ -164,9 +143,7 @@ def main():
     os.chdir(ROOT)
     with open(CONFIG, "rb") as stream:
         corners = tomllib.load(stream)["corner"]
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain"):
-        commit += "+changes (uncommitted changes in the tree)"
+    commit = simruns.commit_name()
     os.makedirs(OUT, exist_ok=True)
 
     # Two runs at a time, each held to one core with -j 1, because signoff

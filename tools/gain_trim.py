@@ -9,6 +9,8 @@ import subprocess
 import sys
 import textwrap
 
+import simruns
+
 ROOT    = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CONFIG  = "signoff/long/potash_front.toml"
 BENCH   = "gain_trim"
@@ -21,18 +23,6 @@ DOC     = "doc/gain_trim.rst"
 COMMAND = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER,
            "--at", "gt_code=" + ",".join(str(code) for code in CODES),
            "--out", OUT, "-j", "2"]
-
-FIGURE = re.compile(r"[\w.+-]+=\S.*")
-
-
-def git(*words):
-    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
-
-
-def escape(text):
-    text = re.sub(r"([\\*`|])", r"\\\1", text)
-    return re.sub(r"_(?=\W|$)", r"\\_", text)
-
 
 # ============================================================================
 # Run and figures
@@ -55,21 +45,16 @@ def gains(status, lines):
     last = next((line for line in reversed(lines) if line.strip()), f"exit status {status}")
     results = {code: {"failed": f"no figures printed ({last})"} for code in CODES}
 
-    # signoff prints one summary line for each value of gt_code, and a fault
-    # takes the place of the figures
-    pattern = re.compile(rf"{re.escape(BENCH)} {re.escape(CORNER)} gt_code=([\d.]+): (.*)$")
-    for line in lines:
-        match = pattern.match(line)
-        if not match:
-            continue
-        code = int(float(match.group(1)))
+    summary, faults = simruns.summaries(lines, BENCH, CORNER)
+    for label, outcome in summary + faults:
+        match = re.fullmatch(r"gt_code=([\d.]+)", label)
+        code = int(float(match.group(1))) if match else None
         if code not in results:
             continue
-        words = match.group(2).split(", ")
-        if not all(FIGURE.fullmatch(word) for word in words):
-            results[code] = {"failed": match.group(2)}
+        if isinstance(outcome, str):
+            results[code] = {"failed": outcome}
             continue
-        figures = dict(word.split("=", 1) for word in words)
+        figures = dict(outcome)
         if "cg_db" not in figures:
             results[code] = {"failed": "no cg_db among the figures"}
             continue
@@ -78,9 +63,7 @@ def gains(status, lines):
 
 
 def core_netlist(lines):
-    line = next((line for line in lines if line.startswith("Not a sign-off.")), "")
-    plain = re.match(r"Not a sign-off\. Schematic of ([^;]*);", line)
-    if plain and "pf_core" in plain.group(1).split(", "):
+    if simruns.core_is_schematic(simruns.netlist_line(lines)):
         return "its schematic"
     try:
         with open(f"{OUT}/netlists/pf_core.spice") as stream:
@@ -100,7 +83,7 @@ def row(code, results):
     result = results[code]
     gt1, gt0 = code >> 1, code & 1
     if "failed" in result:
-        gain, step = f"failed: {escape(result['failed'])}", "failed"
+        gain, step = f"failed: {simruns.escape(result['failed'])}", "failed"
     else:
         gain = f"{result['cg_db']:.2f}"
         reference = results[DEFAULT]
@@ -164,9 +147,7 @@ def write(results, lines, commit):
 
 def main():
     os.chdir(ROOT)
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain"):
-        commit += " with uncommitted changes"
+    commit = simruns.commit_name()
 
     status, lines = simulate()
     results = gains(status, lines)

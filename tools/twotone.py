@@ -6,10 +6,11 @@
 import glob
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+
+import simruns
 
 ROOT        = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 LONG_CONFIG = "signoff/long/potash_front.toml"
@@ -21,13 +22,6 @@ CORNER      = "tt"
 MAIN_DBM    = -45
 CHECK_DBM   = -40
 SLOPE_BAND  = 1
-
-FIGURE = re.compile(r"([\w.+-]+)=(\S+)")
-
-
-def git(*words):
-    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
-
 
 # ============================================================================
 # Runs
@@ -61,24 +55,13 @@ def run(name):
     lines = output.splitlines()
     rows = [line for line in lines if line.startswith("row ")]
     last = next((line for line in reversed(lines) if line.strip()), f"exit status {done.returncode}")
-    netlist = next((line for line in lines if line.startswith("Not a sign-off.")), "")
+    netlist = simruns.netlist_line(lines)
 
-    # signoff prints a fault in place of the figures
-    figures, faults = {}, []
-    for line in lines:
-        match = re.match(rf"{bench} {CORNER}( [^:]*)?: (.*)$", line)
-        if not match:
-            continue
-        words = match.group(2).split(", ")
-        if not all(FIGURE.fullmatch(word) for word in words):
-            faults.append(match.group(2))
-            continue
-        for word in words:
-            key, value = FIGURE.fullmatch(word).groups()
-            figures[key] = float(value)
+    summary, faults = simruns.summaries(lines, bench, CORNER)
+    figures = {name: float(value) for _, pairs in summary for name, value in pairs}
 
     # a row that the figures miss is not a failed run
-    failed = "; ".join(faults) or None
+    failed = "; ".join(text for _, text in faults) or None
     if not figures and not faults:
         failed = last
     elif done.returncode and not failed and not any(", missed" in row for row in rows):
@@ -100,11 +83,6 @@ def figure(result, name):
 # Document
 # ============================================================================
 
-def escape(text):
-    text = re.sub(r"([\\*`|])", r"\\\1", text)
-    return re.sub(r"_(?=\W|$)", r"\\_", text)
-
-
 def tones():
     """EMF, f1, f2 and LO frequency that the main run's deck wrote."""
     for path in glob.glob(f"{OUT}/transistor/spec/twotone/*/twotone_tones.txt"):
@@ -120,14 +98,13 @@ def core_netlist(results):
     line = results["transistor"]["netlist"] or results["check"]["netlist"]
     if not line:
         return "a netlist that no run named"
-    plain = re.match(r"Not a sign-off\. Schematic of ([^;]*);", line)
-    return "schematic" if plain and "pf_core" in plain.group(1).split(", ") else "extraction"
+    return "schematic" if simruns.core_is_schematic(line) else "extraction"
 
 
 def table(widths, header, rows):
     text = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for row in [header, *rows]:
-        text += [f"   * - {escape(row[0])}", *(f"     - {escape(cell)}" for cell in row[1:])]
+        text += [f"   * - {simruns.escape(row[0])}", *(f"     - {simruns.escape(cell)}" for cell in row[1:])]
     return text
 
 
@@ -267,9 +244,7 @@ def write(results, commit):
 
 def main():
     os.chdir(ROOT)
-    commit = git("rev-parse", "--short", "HEAD")
-    if git("status", "--porcelain"):
-        commit += " with uncommitted changes"
+    commit = simruns.commit_name()
     os.makedirs(OUT, exist_ok=True)
 
     # Two runs at a time, each held to one core with -j 1.

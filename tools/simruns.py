@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# simruns.py   Reading signoff sim output for the generated documents
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+
+FIGURE = re.compile(r"([\w.+-]+)=(\S.*)")
+
+
+def git(*words):
+    return subprocess.run(["git", *words], capture_output=True, text=True, check=True).stdout.strip()
+
+
+def commit_name():
+    """Short hash of HEAD, marked when the tree holds uncommitted changes."""
+    commit = git("rev-parse", "--short", "HEAD")
+    if git("status", "--porcelain"):
+        commit += " with uncommitted changes"
+    return commit
+
+
+def escape(text):
+    """Text safe inside reStructuredText markup."""
+    text = re.sub(r"([\\*`|])", r"\\\1", text)
+    return re.sub(r"_(?=\W|$)", r"\\_", text)
+
+
+def summaries(lines, bench, corner):
+    """Summary lines of one bench at one corner, and the faults among them.
+
+    signoff prints one summary line for the plain run and one more for each
+    parameter value, mismatch sample or supply and temperature that the run
+    asks for. Each line gives its label (the text between the corner and the
+    colon, empty for the plain run) with its (name, value) pairs, or with its
+    fault, which takes the place of the figures.
+    """
+    pattern = re.compile(rf"{re.escape(bench)} {re.escape(corner)}( [^:]*)?: (.*)$")
+    figures, faults = [], []
+    for line in lines:
+        match = pattern.match(line)
+        if not match:
+            continue
+        label = (match.group(1) or "").strip()
+        pairs = [FIGURE.fullmatch(word) for word in match.group(2).split(", ")]
+        if not all(pairs):
+            faults.append((label, match.group(2)))
+            continue
+        figures.append((label, [pair.groups() for pair in pairs]))
+    return figures, faults
+
+
+def netlist_line(lines):
+    return next((line for line in lines if line.startswith("Not a sign-off.")), "")
+
+
+def core_is_schematic(line):
+    """Whether signoff's closing line names pf_core among the schematics."""
+    plain = re.match(r"Not a sign-off\. Schematic of ([^;]*);", line)
+    return bool(plain and "pf_core" in plain.group(1).split(", "))
