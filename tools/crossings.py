@@ -4,7 +4,6 @@
 """Usage: python3 tools/crossings.py, or make crossings from the project root."""
 
 import os
-import subprocess
 import sys
 import textwrap
 import tomllib
@@ -41,29 +40,14 @@ def simulate(job):
 def judge(bench, corner):
     folder = f"{OUT}/{bench}_{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", folder]
-    done = subprocess.run(command, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    with open(f"{folder}.log", "w") as log:
-        log.write(" ".join(command) + "\n" + output)
-
-    lines = output.splitlines()
-    rows = [line for line in lines if line.startswith("row ")]
-    netlist = simruns.netlist_line(lines)
-    last = next((line for line in reversed(lines) if line.strip()), f"exit status {done.returncode}")
+    run = simruns.sim(command, f"{folder}.log", bench, corner)
 
     figures = []
-    summary, faults = simruns.summaries(lines, bench, corner)
-    for label, pairs in summary:
+    for label, pairs in run["summary"]:
         if label:
             figures.append(label + ":")
         figures += [f"{name} = {value}" for name, value in pairs]
-
-    failed = "; ".join(text for _, text in faults) or None
-    if not figures and not faults:
-        failed = last
-    elif done.returncode and not failed and not any(", missed" in row for row in rows):
-        failed = last
-    return {"failed": failed, "figures": figures, "rows": rows, "netlist": netlist}
+    return {"failed": run["failed"], "figures": figures, "rows": run["rows"], "netlist": run["netlist"]}
 
 
 # ============================================================================

@@ -50,6 +50,31 @@ def summaries(lines, bench, corner):
     return figures, faults
 
 
+def sim(command, log, bench, corner):
+    """Run one signoff sim, keep its output in log, and read it.
+
+    Gives the summary lines, the reason the run failed (None if it did not),
+    the row lines and signoff's closing line about the netlist. A row that
+    the figures miss is not a failed run.
+    """
+    done = subprocess.run(command, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    with open(log, "w") as stream:
+        stream.write(" ".join(command) + "\n" + output)
+
+    lines = output.splitlines()
+    rows = [line for line in lines if line.startswith("row ")]
+    last = next((line for line in reversed(lines) if line.strip()), f"exit status {done.returncode}")
+    summary, faults = summaries(lines, bench, corner)
+
+    failed = "; ".join(text for _, text in faults) or None
+    if not summary and not faults:
+        failed = last
+    elif done.returncode and not failed and not any(", missed" in row for row in rows):
+        failed = last
+    return {"summary": summary, "failed": failed, "rows": rows, "netlist": netlist_line(lines)}
+
+
 def netlist_line(lines):
     return next((line for line in lines if line.startswith("Not a sign-off.")), "")
 

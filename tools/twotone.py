@@ -6,7 +6,6 @@
 import glob
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -47,26 +46,9 @@ def simulate(name):
 def run(name):
     command = RUNS[name]
     bench = command[3]
-    done = subprocess.run(command, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    with open(f"{OUT}/{name}.log", "w") as log:
-        log.write(" ".join(command) + "\n" + output)
-
-    lines = output.splitlines()
-    rows = [line for line in lines if line.startswith("row ")]
-    last = next((line for line in reversed(lines) if line.strip()), f"exit status {done.returncode}")
-    netlist = simruns.netlist_line(lines)
-
-    summary, faults = simruns.summaries(lines, bench, CORNER)
-    figures = {name: float(value) for _, pairs in summary for name, value in pairs}
-
-    # a row that the figures miss is not a failed run
-    failed = "; ".join(text for _, text in faults) or None
-    if not figures and not faults:
-        failed = last
-    elif done.returncode and not failed and not any(", missed" in row for row in rows):
-        failed = last
-    return {"failed": failed, "figures": figures, "netlist": netlist}
+    run = simruns.sim(command, f"{OUT}/{name}.log", bench, CORNER)
+    figures = {key: float(value) for _, pairs in run["summary"] for key, value in pairs}
+    return {"failed": run["failed"], "figures": figures, "netlist": run["netlist"]}
 
 
 def figure(result, name):
