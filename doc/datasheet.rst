@@ -75,7 +75,7 @@ PD must be high while the supply ramps and for 100 ns after it reaches
 3. Electrical characteristics
 =============================
 
-Every row holds at the four corners below unless the row names fewer. The
+Every row is run at the four corners below unless the row names fewer. The
 wake-up rows are run with PD falling 2 ns and 48 ns before a REF edge, which
 gives the earliest and the latest RDY.
 
@@ -98,7 +98,7 @@ block schematic.
 
 .. generated: specification
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 6cdd283.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 8530513.
 
 ================  ========================  ================  ==========  =======================  ====================================
 Row               Limit                     tt                Worst       Worst at                 Source
@@ -137,7 +137,7 @@ judged in signoff/pf_core.toml on the drawn core alone.
 
 .. generated: own
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 6cdd283.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 8530513.
 
 =======================  ==================================  ================  ============  ========================  ==============================
 Row                      Limit                               tt                Worst         Worst at                  Source
@@ -183,7 +183,7 @@ model's cascade IIP3 with a third-order characteristic.
 .. image:: cg_level.png
 
 The three plots are made by tools/plot_datasheet.py (``make plots``), here
-from the model run at tt of the clean-clone CI run of commit 6cdd283.
+from the model run at tt of the clean-clone CI run of commit 8530513.
 
 4. Model
 ========
@@ -221,7 +221,7 @@ The stage figures at tt are listed below.
 
 .. generated: model
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 6cdd283.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 8530513.
 
 ==============================================  =============
 Figure (tt)                                     Value
@@ -350,7 +350,7 @@ signoff/pf_core.toml by the kit's DRC deck, LVS and a capacitance extraction.
 The switch quad is one common-centroid ABBA row, each transconductor is split
 into two halves mirrored about the mixer's axis, and the LO enters from the
 edge opposite the LNA with equal runs to each half of the quad. The area
-below is signoff's figure from the CI run of 6cdd283, and the wiring
+below is signoff's figure from the CI run of 8530513, and the wiring
 capacitance and device counts were read from the extraction of 473ca61, whose
 layout script is unchanged since.
 
@@ -413,7 +413,7 @@ The rows that the last run did not meet are listed below with their figures.
 
 .. generated: unmet
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 6cdd283.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 8530513.
 
 * cascade_nf (stretch): missed on the schematic: 7.89662 dB (at most 7) at ss_hot; 4 values from 6.0819 to 7.8966, 2 outside
 
@@ -429,7 +429,7 @@ their figures.
 * The follower sinks' VDSAT is 129 mV at tt and up to 151 mV at ff, 1.14 V,
   85 C, above the 0.12 V of the headroom budget. In moderate inversion it
   cannot fall much lower, and every sink's VDS stays at least 179 mV above it.
-* The whole CI run took 161 CPU minutes, above the project's budget of
+* The whole CI run took 156 CPU minutes, above the project's budget of
   120 CPU minutes (README, section 5).
 
 Two further points are known. The LNA draws 4.8 mA at tt against the power

@@ -77,19 +77,20 @@ holds every unmet row and every part not built yet with its reason.
 
 ## 5. Time and CPU
 
-`.ci/run` in a clean clone of commit 6cdd283 beside a copy of the shared folder, with an empty HOME,
-passed in 1,582 s on this project's 8-core development machine, which also runs its CI.
-`signoff run` took 143 s on signoff/pf_core.toml (SIGNOFF PASS) and 1,402 s on
-signoff/potash_front.toml (SIGNOFF PASS), of which 297 s went to the planted faults. The whole run
-used 9,675 CPU s (161 CPU minutes, user and system time from /usr/bin/time around `.ci/run`, the
-build and the unit tests included).
+`.ci/run` in a clean clone of commit 8530513 beside a copy of the shared folder, with an empty HOME,
+passed in 1,515 s on this project's 8-core development machine, which also runs its CI.
+`signoff run` took 120 s on signoff/pf_core.toml (SIGNOFF PASS) and 1,360 s on
+signoff/potash_front.toml (SIGNOFF PASS), of which 307 s went to the planted faults. The whole run
+used 9,371 CPU s (156 CPU minutes, user and system time from /usr/bin/time around `.ci/run`, the
+build and the unit tests included). A clean-clone run of 6cdd283, with the same circuits and
+benches, gave the same figures in 1,582 s and 9,675 CPU s.
 
 The project allows the whole signoff run 120 CPU minutes, so this budget is not met, and it stays
-on signoff/pending (ci_cpu). The receive bench alone took 6,174 CPU s in its 16 ngspice runs, and
-one receive run at tt 736 CPU s (590 s for the wake-up and 146 s for the settled reference). The
-model bench took 148 CPU s at tt and 616 CPU s at the four corners, and its fault runs it once more
-at each corner. The same receive runs took 5,183 CPU s in the CI run of 5c53c54, before the model
-and the flow shared the machine with them. The records are already cut to what the rows need, and
-step controls gave no gain (doc/failures.rst, sections 6.3, 6.5 and 7.1). On a 2-core machine the
-same CPU time would take about 80 minutes. No single run is longer there than on 8 cores, so no
-time-out is reached, but CI was not run on such a machine.
+on signoff/pending (ci_cpu). In the run of 8530513 the receive bench took 5,952 CPU s in its 16
+ngspice runs, and one receive run at tt 701 CPU s (584 s for the wake-up and 117 s for the settled
+reference). The model bench took 134 CPU s at tt and 560 CPU s at the four corners, and its fault
+runs it once more at each corner. The same receive runs took 5,183 CPU s in the CI run of 5c53c54,
+before the model and the flow shared the machine with them. The records are already cut to what the
+rows need, and step controls gave no gain (doc/failures.rst, sections 6.3, 6.5 and 7.1). On a
+2-core machine the same CPU time would take about 80 minutes. No single run is longer there than on
+8 cores, so no time-out is reached, but CI was not run on such a machine.
