@@ -9,8 +9,6 @@ import resource
 import subprocess
 import sys
 
-import numpy as np
-
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
@@ -85,11 +83,6 @@ def echoed(figures, name):
     return value
 
 
-def ac_columns(path, names):
-    """wrdata of an AC plot: frequency, then each vector."""
-    return measure.read_wrdata(path, names)
-
-
 def amplitude(record, name, frequency, span):
     return measure.tone_amplitude(record["time"], record[name], frequency, span * frequency)
 
@@ -99,15 +92,15 @@ def amplitude(record, name, frequency, span):
 # ============================================================================
 
 def lna_stage():
-    sweep = ac_columns("model_lna_sp.txt", ["s11r", "s11i", "s21r", "s21i",
+    sweep = measure.read_wrdata("model_lna_sp.txt", ["s11r", "s11i", "s21r", "s21i",
                                              "s12r", "s12i", "s22r", "s22i"])
     network = model.lna_network(sweep["time"],
                                 sweep["s11r"] + 1j * sweep["s11i"],
                                 sweep["s21r"] + 1j * sweep["s21i"],
                                 sweep["s12r"] + 1j * sweep["s12i"],
                                 sweep["s22r"] + 1j * sweep["s22i"])
-    noise = ac_columns("model_lna_noise.txt", ["lna_in_noise"])
-    drive = ac_columns("model_lna_ac.txt", ["vgs_gain"])
+    noise = measure.read_wrdata("model_lna_noise.txt", ["lna_in_noise"])
+    drive = measure.read_wrdata("model_lna_ac.txt", ["vgs_gain"])
 
     def at(columns, name, frequency):
         return model.at_frequency(columns[name], columns["time"], frequency)
@@ -155,7 +148,7 @@ def follower_stage(blocks):
     # noise after the gates is counted with the mixer
     return model.Stage("followers", echoed(blocks, "bb_gain_if"), 1.0,
                        model.iip3_from_terms(first, third),
-                       echoed(blocks, "op_bb_offset")), first, third
+                       echoed(blocks, "op_bb_offset"))
 
 
 # ============================================================================
@@ -206,7 +199,7 @@ def evaluate(blocks):
     chain = measure.read_wrdata("model_chain.txt", ["bb_out"])
 
     lna = lna_stage()
-    followers, bb_first, bb_third = follower_stage(blocks)
+    followers = follower_stage(blocks)
     mixing = mixer_stage(blocks, mixer, followers.gain)
     stages = [lna["stage"], mixing, followers]
 
@@ -214,7 +207,7 @@ def evaluate(blocks):
     cg_model = 20 * math.log10(2 * model.cascade_gain(stages))
     cg_chain = 20 * math.log10(amplitude(chain, "bb_out", IF_HZ, CHAIN_SPAN_S) / PORT_PEAK_V)
 
-    # noise, one side band, and both with the image folded in
+    # noise of the signal band alone, then with the image band folded in
     factor = model.friis(stages)
     factor_ssb = factor + lna["image_factor"]
 
@@ -242,7 +235,7 @@ def evaluate(blocks):
         "mixer_iip3_mv":    1e3 * mixing.iip3,
         "bb_gain_db":       20 * math.log10(followers.gain),
         "bb_iip3_mv":       1e3 * followers.iip3,
-        "bb_p1db_mv":       1e3 * math.sqrt(0.145 * abs(bb_first / bb_third)),
+        "bb_p1db_mv":       1e3 * model.compressed_input(followers.iip3),
         "offset_mv":        1e3 * model.output_offset(stages),
         "lo_out_mv":        1e3 * lo_out,
         "lo_out_tran_mv":   1e3 * amplitude(mixer, "bb_out", LO_HZ, MIXER_SPAN_S),

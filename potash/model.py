@@ -80,6 +80,11 @@ def available_dbm(emf_peak, resistance=R0):
     return 10 * math.log10(emf_peak ** 2 / (8 * resistance) / 1e-3)
 
 
+def available_emf(dbm, resistance=R0):
+    """Peak EMF of a source behind its resistance for an available power."""
+    return np.sqrt(8 * resistance * 1e-3 * 10 ** (np.asarray(dbm) / 10))
+
+
 def delivered_dbm(peak, resistance=R0):
     """Power of a peak voltage across a resistance."""
     return 10 * math.log10(peak ** 2 / (2 * resistance) / 1e-3)
@@ -115,6 +120,15 @@ def iip3_from_terms(first, third):
     if third == 0:
         return math.inf
     return math.sqrt(4 / 3 * abs(first / third))
+
+
+def compressed_input(iip3, compression_db=1.0):
+    """Input amplitude at which a cubic stage's gain is compression_db down.
+
+    y = a1 x + a3 x^3 gives a fundamental of a1 A (1 - A^2 / A_IIP3^2) when
+    the cubic term compresses.
+    """
+    return iip3 * math.sqrt(1 - 10 ** (-compression_db / 20))
 
 
 def lna_network(frequency, s11, s21, s12, s22):

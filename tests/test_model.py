@@ -65,6 +65,22 @@ def test_available_power_of_port_tone():
     assert model.delivered_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
 
 
+def test_available_emf_inverts_available_power():
+    assert model.available_emf(-50.0) == pytest.approx(2e-3)
+    assert model.available_dbm(model.available_emf(-17.3)) == pytest.approx(-17.3)
+
+
+def test_compressed_input_of_known_cubic():
+    # fundamental of y = a1 x + a3 x^3 at amplitude A is a1 A + 3/4 a3 A^3
+    first, third = 2.0, -0.5
+    amplitude = model.compressed_input(model.iip3_from_terms(first, third))
+    gain = (first * amplitude + 0.75 * third * amplitude ** 3) / amplitude
+    assert 20 * math.log10(gain / first) == pytest.approx(-1.0, abs=1e-9)
+    three = model.compressed_input(model.iip3_from_terms(first, third), 3.0)
+    gain = (first * three + 0.75 * third * three ** 3) / three
+    assert 20 * math.log10(gain / first) == pytest.approx(-3.0, abs=1e-9)
+
+
 def test_noise_factor_from_density():
     source = math.sqrt(4 * model.BOLTZMANN * model.T0 * model.R0)
     assert model.noise_factor(source) == pytest.approx(1.0)

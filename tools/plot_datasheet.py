@@ -26,7 +26,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from potash import model  # noqa: E402
+from potash import measure, model  # noqa: E402
 from potash.measure import MeasureError  # noqa: E402
 
 import model as bench  # noqa: E402
@@ -105,15 +105,10 @@ def lna_sweep(folder):
             raise PlotError(f"no {name} in {folder}")
     with contextlib.chdir(folder):
         network = bench.lna_stage()["network"]
-        noise = bench.ac_columns("model_lna_noise.txt", ["lna_in_noise"])
+        noise = measure.read_wrdata("model_lna_noise.txt", ["lna_in_noise"])
     if not np.allclose(noise["time"], network.f, rtol=1e-9):
         raise PlotError("the noise and S-parameter sweeps differ in frequency")
     return network, 10 * np.log10(model.noise_factor(noise["lna_in_noise"]))
-
-
-def emf_peak(dbm, resistance=model.R0):
-    """Peak EMF of a source behind its resistance for an available power."""
-    return np.sqrt(8 * resistance * 1e-3 * 10 ** (np.asarray(dbm) / 10))
 
 
 # ============================================================================
@@ -182,16 +177,12 @@ def plot_cg_frequency(network, cg_db):
 
 
 def plot_cg_level(cg_db, iip3_dbm):
-    """Single-tone compression of a cubic characteristic.
-
-    y = a1 x + a3 x^3 gives a fundamental of a1 A (1 - A^2 / A_IIP3^2), so
-    the gain is 1 dB down at A^2 / A_IIP3^2 = 1 - 10^(-1/20).
-    """
-    ratio_1db = 1 - 10 ** (-COMPRESSION / 20)
-    p1db_dbm = iip3_dbm + 10 * math.log10(ratio_1db)
+    """Single-tone compression of a cubic characteristic with the cascade IIP3."""
+    iip3 = model.available_emf(iip3_dbm)
+    p1db_dbm = model.available_dbm(model.compressed_input(iip3, COMPRESSION))
 
     level = np.linspace(LEVEL_MIN, p1db_dbm + LEVEL_OVER, 400)
-    ratio = (emf_peak(level) / emf_peak(iip3_dbm)) ** 2
+    ratio = (model.available_emf(level) / iip3) ** 2
     cg = cg_db + 20 * np.log10(1 - ratio)
 
     plot, axes = new_axes()
