@@ -272,7 +272,8 @@ run folder and names it there without a path.
 6.5 Step controls tried on the receive runs
 -------------------------------------------
 To bring the CPU sum of CI back under its budget once the model bench was
-added, the settled reference run at tt was repeated by hand with the
+added, the settled reference run at tt was repeated by hand (the deck that
+``signoff sim`` assembled from commit 5c53c54, on the extracted core) with the
 truncation tolerance raised from 7 to 15 and to 30, and with trapezoidal
 integration in place of Gear. It took 29,011 time points with the deck's own
 settings, 27,933 with trtol at 15 or 30 and 27,933 with trapezoidal
@@ -286,13 +287,15 @@ kept.
 7.1 Comparison run at the header's tolerance
 --------------------------------------------
 The first model bench ran its chain and mixer runs at the reltol of 1e-4 that
-signoff's header sets for every deck. The 130 ns chain run took 31,303 time
-points, and the whole bench 284 CPU s at tt. With the receive bench's reltol
-of 1e-3, the chain run took 17,151 points and 71 CPU s, and the chain's
-conversion gain read 21.46 dB, as in the receive bench, against 21.58 dB at
-1e-4. The model's own gain moved from 21.63 to 21.65 dB. A read of the same
-record over windows starting at 5, 15 and 20 ns showed the LO start gone by
-20 ns, so the chain run was cut to 120 ns.
+signoff's header sets for every deck. The figures below come from hand runs
+of benches/model.py at tt on the working tree after commit 5c53c54, with the
+header and extracted netlist of a ``signoff sim`` of that commit. The 130 ns
+chain run took 31,303 time points, and the whole bench 284 CPU s at tt. With
+the receive bench's reltol of 1e-3, the chain run took 17,151 points and
+71 CPU s, and the chain's conversion gain read 21.46 dB, as in the receive
+bench, against 21.58 dB at 1e-4. The model's own gain moved from 21.63 to
+21.65 dB. A read of the same record over windows starting at 5, 15 and 20 ns
+showed the LO start gone by 20 ns, so the chain run was cut to 120 ns.
 
 7.2 Block files written into the project's root
 -----------------------------------------------
@@ -314,14 +317,14 @@ DC sweeps are kept as control variables.
 
 7.4 Model IIP3 above the transistors
 ------------------------------------
-The two-tone transistor run at tt (``make twotone``, -45 dBm a tone) gave an
-IIP3 of -17.68 dBm, where the model gives -14.46 dBm, so the model is 3.2 dB
-optimistic. Two causes were ruled out on the model's own DC sweeps at tt.
-The mixer's third-order term moved the mixer IIP3 by under 0.1 dB for fit
-ranges from 20 mV to 0.2 V and fit orders from 3 to 7. The LNA term is
-expansive where the mixer term is compressive, so the coherent sum of the
-cascade is already the larger of the two ways to add them. The cause was not
-found. The model's static terms leave out the reactive and switching
+The two-tone transistor run at tt (``make twotone`` on eaf3519, -45 dBm a
+tone) gave an IIP3 of -17.68 dBm, where the model gives -14.46 dBm, so the
+model is 3.2 dB optimistic. Two causes were ruled out on the model's own DC
+sweeps at tt. The mixer's third-order term moved the mixer IIP3 by under
+0.1 dB for fit ranges from 20 mV to 0.2 V and fit orders from 3 to 7. The LNA
+term is expansive where the mixer term is compressive, so the coherent sum of
+the cascade is already the larger of the two ways to add them. The cause was
+not found. The model's static terms leave out the reactive and switching
 nonlinearities of the running mixer, which are the likely place to look. The
-transistors meet the iip3 row at tt with 2.3 dB to spare, and were not run
-at the other corners.
+transistors meet the iip3 row at tt with 2.3 dB to spare, and were not run at
+the other corners.
