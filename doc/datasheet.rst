@@ -421,20 +421,18 @@ The rows that the last run did not meet are listed below with their figures.
 
 The stretch row cascade_nf gates nothing. Its estimate folds in the image
 band, because the macro has no image rejection. Without the image the same
-estimate reads 4.80 dB at tt (table of section 4).
-
-The items below are not rows of signoff, and stand in signoff/pending with
-their figures.
+estimate reads 4.80 dB at tt (table of section 4). It stands in
+signoff/pending with the items below, which are not rows of signoff.
 
 * The follower sinks' VDSAT is 129 mV at tt and up to 151 mV at ff, 1.14 V,
   85 C, above the 0.12 V of the headroom budget. In moderate inversion it
   cannot fall much lower, and every sink's VDS stays at least 179 mV above it.
 * The whole CI run took 156 CPU minutes, above the project's budget of
   120 CPU minutes (README, section 5).
+* The LNA draws 4.8 mA at tt against the power budget's 3.0 mA, because the
+  6.6 um mirror device no longer matches the 40 um fingers of M1
+  (doc/failures.rst, section 1.8). Every row holds with it, and active power
+  is 9.0 mW against 12 mW.
 
-Two further points are known. The LNA draws 4.8 mA at tt against the power
-budget's 3.0 mA, because the 6.6 um mirror device no longer matches the
-40 um fingers of M1 (doc/failures.rst, section 1.8). Every row holds with it,
-and active power is 9.0 mW against 12 mW. The model's cascade IIP3 is 3.2 dB
-above the two-tone transistor run at tt (section 4 and doc/failures.rst,
-section 7.4).
+The model's cascade IIP3 is 3.2 dB above the two-tone transistor run at tt
+(section 4 and doc/failures.rst, section 7.4).
