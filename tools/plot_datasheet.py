@@ -37,7 +37,7 @@ import model as bench  # noqa: E402
 DOC          = os.path.join(ROOT, "doc")
 RUN_OUT      = os.path.join("build", "datasheet", "model")
 RUN_FOLDER   = os.path.join(RUN_OUT, "spec", "model", "tt")
-LOGS         = ["command.log", "run.log", "model.out"]
+LOG          = "command.log"
 DATA         = ["model_lna_sp.txt", "model_lna_noise.txt", "model_lna_ac.txt",
                 "model_lna_dc.txt"]
 FIGURE       = re.compile(r"^(\w+) = (\S+)$")
@@ -72,12 +72,9 @@ def run_model():
 
 
 def read_figures(folder):
-    for name in LOGS:
-        path = os.path.join(folder, name)
-        if os.path.isfile(path):
-            break
-    else:
-        raise PlotError(f"none of {', '.join(LOGS)} in {folder}")
+    path = os.path.join(folder, LOG)
+    if not os.path.isfile(path):
+        raise PlotError(f"no {LOG} in {folder}")
 
     figures = {}
     with open(path) as handle:
