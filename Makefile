@@ -86,7 +86,7 @@ build/pf_seq_cells.spice: build/pf_seq.json tools/seq_spice.py
 # the interpreter that carries the klayout module
 PYTHON_EXE ?= $(PYTHON)
 
-build/gds/pf_core.gds: layout/pf_core.py
+build/gds/pf_core.gds: layout/pf_core.py layout/draw.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/pf_core.py $@
 

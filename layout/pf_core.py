@@ -1,15 +1,10 @@
 # ----------------------------------------------------------------------------
 # pf_core.py   Drawn LNA and mixer core, kit PCells and straight wires
 # ----------------------------------------------------------------------------
-import os
 import sys
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
-os.environ.setdefault("KLAYOUT_PATH", KIT)
-sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+from draw import Cap, Mos, Res, label, path, rect, ring, riser, stack, tap, wire
+import draw
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pf_core.gds"
 
@@ -59,201 +54,7 @@ CAP = {
     "Cif":  36.5,
 }
 
-LENGTH = 0.13
-
-# ============================================================================
-# Layout and layers
-# ============================================================================
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("pf_core")
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
-    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
-    "tv1": (125, 0), "tm1": (126, 0),
-}
-layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-TEXT = {level: layout.layer(number, 25) for level, number in
-        ((1, 8), (2, 10), (3, 30), (4, 50))}
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(level, x, y, net):
-    top.shapes(TEXT[level]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
-
-
-# ============================================================================
-# Wires and vias
-# ============================================================================
-PAD = 0.19     # half side of a via landing, 0.38 um clears every metal's area rule
-
-
-def stack(x, y, low, high):
-    for level in range(low, high + 1):
-        rect(f"m{level}", x - PAD, y - PAD, x + PAD, y + PAD)
-    for level in range(low, high):
-        rect(f"v{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def wire(level, x1, y1, x2, y2, width=0.3):
-    assert x1 == x2 or y1 == y2, "wires are straight"
-    half = width / 2
-    rect(f"m{level}", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-def path(level, *points, width=0.3):
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        wire(level, x1, y1, x2, y2, width)
-
-
-def riser(x, y, low, track, landing):
-    """Stack from Metal low to Metal3, run up or down to the track, land on it."""
-    stack(x, y, low, 3)
-    wire(3, x, y, x, track)
-    stack(x, track, *landing)
-
-
-# ============================================================================
-# Kit cells
-# ============================================================================
-def place(cell, anchor, x, y, flip=False, mirror=False):
-    """Places cell so that the lower left of anchor (cell coordinates) lands on x, y."""
-    code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
-            (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[(flip, mirror)]
-    turn = db.DTrans(code)
-    moved = turn * anchor
-    trans = db.DTrans(db.DVector(x - moved.left, y - moved.bottom)) * turn
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return trans
-
-
-def local_boxes(cell, name):
-    boxes = {s.dbox for s in cell.shapes(layer[name]).each() if not s.is_text()}
-    return sorted(boxes, key=lambda b: (b.left, b.bottom))
-
-
-class Mos:
-    """One MOS PCell with its gate bar (top in cell coordinates), its source strips
-    joined at the bottom on Metal1 and its drain strips joined on Metal2."""
-
-    def __init__(self, key, x, y, flip=False, mirror=False, drain_at=None):
-        kind, finger, fingers = MOS[key]
-        self.cell = layout.create_cell(kind, "SG13_dev", {"w": finger * fingers * 1e-6,
-                                                          "l": LENGTH * 1e-6, "ng": fingers})
-        activ = max(local_boxes(self.cell, "activ"), key=lambda b: b.area())
-        self.trans = place(self.cell, activ, x, y, flip, mirror)
-        strips = [b for b in local_boxes(self.cell, "m1") if abs(b.height() - finger) < 1e-3]
-        gates = [b for b in local_boxes(self.cell, "poly") if b.height() > finger]
-
-        # gate bar and contacts
-        self.draw("poly", gates[0].left - 0.1, finger + 0.18, gates[-1].right + 0.1, finger + 0.55)
-        for gate in gates:
-            centre = gate.center().x
-            self.draw("cont", centre - 0.08, finger + 0.32, centre + 0.08, finger + 0.48)
-        self.draw("m1", gates[0].center().x - 0.2, finger + 0.27, gates[-1].center().x + 0.2, finger + 0.53)
-        self.gates = [self.point(gate.center().x, finger + 0.40) for gate in gates]
-
-        # sources at the bottom
-        sources = strips[0::2]
-        for strip in sources:
-            self.draw("m1", strip.left, -0.55, strip.right, 0)
-        self.draw("m1", sources[0].left, -0.55, sources[-1].right, -0.25)
-        self.sources = [self.point(strip.center().x, -0.40) for strip in sources]
-
-        # drains on Metal2
-        drains = strips[1::2]
-        y = finger / 2 if drain_at is None else drain_at
-        for strip in drains:
-            centre = strip.center().x
-            self.draw("m1", centre - PAD, y - PAD, centre + PAD, y + PAD)
-            self.draw("v1", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
-        self.draw("m2", drains[0].center().x - PAD, y - PAD, drains[-1].center().x + PAD, y + PAD)
-        self.drains = [self.point(strip.center().x, y) for strip in drains]
-
-    def point(self, u, v):
-        moved = self.trans * db.DPoint(u, v)
-        return (round(moved.x, 3), round(moved.y, 3))
-
-    def draw(self, name, u1, v1, u2, v2):
-        box = self.trans * db.DBox(u1, v1, u2, v2)
-        rect(name, box.left, box.bottom, box.right, box.top)
-
-    @property
-    def gate(self):
-        return self.gates[len(self.gates) // 2]
-
-    @property
-    def source(self):
-        return self.sources[0]
-
-    @property
-    def drain(self):
-        return self.drains[-1]
-
-
-class Res:
-    """An rppd with its body's lower left at x, y, vertical or turned to run along x."""
-
-    def __init__(self, key, x, y, along_x=False):
-        width, length = RES[key]
-        self.cell = layout.create_cell("rppd", "SG13_dev", {"w": width * 1e-6, "l": length * 1e-6, "b": 0})
-        body = db.DBox(0, 0, width, length)
-        turn = db.DTrans(db.DTrans.R90 if along_x else db.DTrans.R0)
-        moved = turn * body
-        self.trans = db.DTrans(db.DVector(x - moved.left, y - moved.bottom)) * turn
-        top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
-        ends = [self.trans * db.DPoint(width / 2, -0.28), self.trans * db.DPoint(width / 2, length + 0.28)]
-        ends.sort(key=lambda end: (end.x, end.y))
-        self.a, self.b = [(round(end.x, 3), round(end.y, 3)) for end in ends]
-
-
-class Cap:
-    """A cap_cmim with its MIM's lower left at x, y. The top plate (TopMetal1) leaves
-    through a tab to a Metal5 island, the bottom plate (Metal5) through its margin."""
-
-    def __init__(self, key, x, y):
-        side = CAP[key]
-        self.cell = layout.create_cell("cmim", "SG13_dev", {"w": side * 1e-6, "l": side * 1e-6})
-        self.box = db.DBox(x, y, x + side, y + side)
-        place(self.cell, db.DBox(0, 0, side, side), x, y)
-
-    def edge(self, side, at, distance):
-        box = self.box
-        return {"n": (at, box.top + distance), "s": (at, box.bottom - distance),
-                "e": (box.right + distance, at), "w": (box.left - distance, at)}[side]
-
-    def top_plate(self, side, at):
-        """Tab on TopMetal1 to a Metal5 island 1.2 um to 2.2 um out; returns its centre."""
-        x1, y1 = self.edge(side, at - 0.82, -0.5)
-        x2, y2 = self.edge(side, at + 0.82, 2.45)
-        rect("tm1", x1, y1, x2, y2)
-        cx, cy = self.edge(side, at, 1.7)
-        rect("m5", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5)
-        rect("tv1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
-        return (round(cx, 3), round(cy, 3))
-
-    def bottom_plate(self, side, at):
-        """Metal5 tab past the plate's margin; returns a landing for a via stack."""
-        x1, y1 = self.edge(side, at - 0.5, 0.5)
-        x2, y2 = self.edge(side, at + 0.5, 1.4)
-        rect("m5", x1, y1, x2, y2)
-        cx, cy = self.edge(side, at, 1.0)
-        return (round(cx, 3), round(cy, 3))
-
-
-def tap(kind, x, y, width, length):
-    """ptap1 or ntap1 with its Activ's lower left at x, y; returns the Metal1 box."""
-    cell = layout.create_cell(kind, "SG13_dev", {"w": width * 1e-6, "l": length * 1e-6})
-    place(cell, db.DBox(0, 0, width, length), x, y)
-    metal = max(local_boxes(cell, "m1"), key=lambda b: b.area())
-    return metal.moved(db.DVector(x, y))
-
+draw.begin("pf_core")
 
 # ============================================================================
 # Floorplan (um), mixer axis at x = 0, coils above the top edge
@@ -300,7 +101,7 @@ label(2, EAST - 0.2, VDDMX_Y, "VDDMX")
 QUAD_Y = 4.0
 quad = {}
 for name, centre in (("sp1", -4.5), ("sn1", -1.5), ("sn2", 1.5), ("sp2", 4.5)):
-    quad[name] = Mos("Ms", centre - 0.405, QUAD_Y, flip=True, mirror=centre > 0)
+    quad[name] = Mos(MOS["Ms"], centre - 0.405, QUAD_Y, flip=True, mirror=centre > 0)
 
 # LO from the bottom edge, one tee each on the axis
 for name, y in (("sp1", SWP_Y), ("sp2", SWP_Y), ("sn1", SWN_Y), ("sn2", SWN_Y)):
@@ -341,7 +142,7 @@ NETS = {"tpp": (SECP_Y, SRCP_Y, IFP_Y), "tpn": (SECN_Y, SRCP_Y, IFN_Y),
 ends = {y: [] for y in (SECP_Y, SECN_Y, SRCP_Y, SRCN_Y, IFP_Y, IFN_Y)}
 for name, centre in ROW:
     for side in (-1, 1):
-        half = Mos("Mt", side * centre - 0.915, ROW_Y, mirror=side > 0)
+        half = Mos(MOS["Mt"], side * centre - 0.915, ROW_Y, mirror=side > 0)
         gate_net, source_net, drain_net = NETS[name]
         riser(*half.gate, 1, gate_net, (2, 3))
         riser(*half.source, 1, source_net, (2, 3))
@@ -371,7 +172,7 @@ label(3, SECN_X, NORTH - 0.2, "SECN")
 # IF capacitors and loads, mirrored
 # ============================================================================
 for side, net_y, name in ((-1, IFP_Y, "IFP"), (1, IFN_Y, "IFN")):
-    cap = Cap("Cif", -56.0 if side < 0 else 19.5, 25.0)
+    cap = Cap(CAP["Cif"], -56.0 if side < 0 else 19.5, 25.0)
     x, y = cap.top_plate("e" if side < 0 else "w", net_y)
     stack(x, y, 3, 5)
     wire(3, x, y, x, SOUTH)
@@ -381,7 +182,7 @@ for side, net_y, name in ((-1, IFP_Y, "IFP"), (1, IFN_Y, "IFN")):
     wire(3, x, y, x, VSS_LOW)
     stack(x, VSS_LOW, 2, 3)
 
-    load = Res("Rl", side * 16.8 - 1.0, 46.0)
+    load = Res(RES["Rl"], side * 16.8 - 1.0, 46.0)
     riser(*load.a, 1, net_y, (3, 4))
     riser(*load.b, 1, VDDMX_Y, (2, 3))
 
@@ -391,12 +192,12 @@ wire(4, min(ends[IFN_Y]), IFN_Y, IF_X, IFN_Y)
 # ============================================================================
 # Gain trim, two branches across the axis
 # ============================================================================
-trim_a = Mos("Mta", -0.405, 47.0)
-trim_b = Mos("Mtb", -0.405, 50.8, drain_at=1.7)
+trim_a = Mos(MOS["Mta"], -0.405, 47.0)
+trim_b = Mos(MOS["Mtb"], -0.405, 50.8, drain_at=1.7)
 for trim, key, y, inner, gt_name in ((trim_a, "Rta", 48.0, 4.5, "GT0"), (trim_b, "Rtb", 52.5, 2.4, "GT1")):
     length = RES[key][1]
-    left = Res(key, -inner - length, y - 0.25, along_x=True)
-    right = Res(key, inner, y - 0.25, along_x=True)
+    left = Res(RES[key], -inner - length, y - 0.25, along_x=True)
+    right = Res(RES[key], inner, y - 0.25, along_x=True)
     for end, net_y in ((left.a, IFP_Y), (right.b, IFN_Y)):
         stack(end[0], end[1], 1, 3)
         wire(3, end[0], end[1], end[0], net_y)
@@ -417,20 +218,12 @@ rect("nwell", -0.8, 46.6, 0.8, 57.24)
 # ============================================================================
 # LNA in its own tap ring
 # ============================================================================
-def ring(x1, y1, x2, y2, side=0.78):
-    lower = tap("ptap1", x1, y1, x2 - x1, side)
-    upper = tap("ptap1", x1, y2 - side, x2 - x1, side)
-    for x in (x1, x2 - side):
-        strip = tap("ptap1", x, y1 + side + 0.52, side, y2 - y1 - 2 * (side + 0.52))
-        rect("m1", strip.left, lower.bottom, strip.right, upper.top)
-
-
 ring(-58.8, 63.0, -34.0, 106.6)
 stack(-50.0, 63.4, 1, 2)
 wire(2, -50.0, 63.4, -50.0, VSS_MID)
 
-m1 = Mos("M1", -56.0, 65.0, flip=True)
-m2 = Mos("M2", -48.6, 73.0, drain_at=17.0)
+m1 = Mos(MOS["M1"], -56.0, 65.0, flip=True)
+m2 = Mos(MOS["M2"], -48.6, 73.0, drain_at=17.0)
 
 # casc, M1 drain to M2 source
 x, y = m1.drain
@@ -451,7 +244,7 @@ stack(x, GATE_Y, 2, 3)
 path(2, (GATE_X, GATE_Y), (-60.5, GATE_Y), (-60.5, 74.0))
 label(2, -50.0, GATE_Y, "gate")
 
-dc_block = Cap("Cdc", -98.0, 69.0)
+dc_block = Cap(CAP["Cdc"], -98.0, 69.0)
 x, y = dc_block.top_plate("n", -80.0)
 stack(x, y, 4, 5)
 wire(4, x, y, x, NORTH)
@@ -459,7 +252,7 @@ label(4, x, NORTH - 0.2, "LG")
 x, y = dc_block.bottom_plate("e", 74.0)
 stack(x, y, 2, 5)
 
-padding = Cap("Cgs", -57.0, 95.05)
+padding = Cap(CAP["Cgs"], -57.0, 95.05)
 x, y = padding.top_plate("w", 100.0)
 stack(x, y, 3, 5)
 wire(3, x, y, x, GATE_Y)
@@ -469,24 +262,24 @@ stack(x, y, 1, 5)
 wire(4, x, y, x, NORTH)
 label(4, x, NORTH - 0.2, "LS")
 
-gate_res = Res("Rg", -98.6, 107.9, along_x=True)
+gate_res = Res(RES["Rg"], -98.6, 107.9, along_x=True)
 stack(*gate_res.b, 1, 3)
 wire(3, GATE_X, GATE_Y, GATE_X, gate_res.b[1])
 stack(GATE_X, GATE_Y, 2, 3)
 
 # bias column: pull-down, mirror, precharge pair
-pull_down = Mos("Mgpd", -42.0, 71.2)
+pull_down = Mos(MOS["Mgpd"], -42.0, 71.2)
 wire(1, *pull_down.source, pull_down.source[0], 63.4)
 
-mirror = Mos("Mb", -42.0, 74.0)
+mirror = Mos(MOS["Mb"], -42.0, 74.0)
 path(1, mirror.source, (-44.0, mirror.source[1]), (-44.0, 63.4))
 x, y = mirror.gate
 stack(x, y, 1, 2)
 wire(2, x, y, IB_X, y)
 stack(IB_X, y, 2, 3)
 
-pre_n = Mos("Mpcn", -42.0, 83.0)
-pre_p = Mos("Mpcp", -42.0, 90.0)
+pre_n = Mos(MOS["Mpcn"], -42.0, 83.0)
+pre_p = Mos(MOS["Mpcp"], -42.0, 90.0)
 for device in (mirror, pre_n, pre_p):
     x, y = device.drain
     wire(2, x, y, IB_X, y)
@@ -521,7 +314,7 @@ for device, y in ((pull_down, ENB_Y), (pre_n, PRE_Y), (pre_p, PREB_Y)):
 # ============================================================================
 # Tank at DRN
 # ============================================================================
-tank = Cap("Ctun", -32.5, 69.0)
+tank = Cap(CAP["Ctun"], -32.5, 69.0)
 x, y = m2.drain
 stack(x, y, 2, 4)
 tank_x, _ = tank.top_plate("w", y)
@@ -535,7 +328,7 @@ x, y = tank.bottom_plate("s", -18.0)
 stack(x, y, 2, 5)
 wire(2, x, y, x, VSS_MID)
 
-de_q = Res("Rdq", -31.0, 101.5)
+de_q = Res(RES["Rdq"], -31.0, 101.5)
 stack(*de_q.a, 1, 2)
 wire(2, *de_q.a, -20.0, de_q.a[1])
 stack(-20.0, de_q.a[1], 2, 3)
@@ -557,8 +350,8 @@ outputs = {}
 for n_key, p_key, row_top, net in (("Menbn", "Menbp", 75.0, "enb"), ("Mpren", "Mprep", 85.0, "preb"),
                                    ("Mcgn", "Mcgp", 95.0, "cgate")):
     n_width, p_width = MOS[n_key][1], MOS[p_key][1]
-    n = Mos(n_key, 5.0, row_top - n_width)
-    p = Mos(p_key, 11.0, row_top - p_width, mirror=True, drain_at=p_width - 0.25)
+    n = Mos(MOS[n_key], 5.0, row_top - n_width)
+    p = Mos(MOS[p_key], 11.0, row_top - p_width, mirror=True, drain_at=p_width - 0.25)
     y = row_top - 0.25
     wire(2, n.drain[0], y, p.drain[0], y)
     outputs[net] = y
@@ -600,7 +393,7 @@ stack(10.5, CGATE_Y, 3, 4)
 stack(*m2.gate, 1, 4)
 wire(4, m2.gate[0], CGATE_Y, CGATE_X, CGATE_Y)
 stack(CGATE_X, CGATE_Y, 3, 4)
-bypass = Cap("Ccg", 20.0, 72.0)
+bypass = Cap(CAP["Ccg"], 20.0, 72.0)
 x, y = bypass.top_plate("n", 33.0)
 stack(x, y, 4, 5)
 wire(4, x, y, x, CGATE_Y)
@@ -611,7 +404,7 @@ wire(2, x, y, x, VSS_MID)
 # ============================================================================
 # Centre tap bias
 # ============================================================================
-centre = Cap("Cct", 60.0, 25.0)
+centre = Cap(CAP["Cct"], 60.0, 25.0)
 # CT leaves beside the secondary's ports
 x, y = centre.top_plate("n", 78.0)
 stack(x, y, 4, 5)
@@ -622,13 +415,13 @@ stack(x, y, 3, 5)
 wire(3, x, y, x, VSS_LOW)
 stack(x, VSS_LOW, 2, 3)
 
-ct_res = Res("Rct", 70.0, 14.0)
+ct_res = Res(RES["Rct"], 70.0, 14.0)
 x, y = centre.top_plate("s", ct_res.b[0])
 stack(x, y, 3, 5)
 wire(3, x, y, *ct_res.b)
 stack(*ct_res.b, 1, 3)
 
-replica = Mos("Mrep", 64.0, 4.0, drain_at=ct_res.a[1] - 4.0)
+replica = Mos(MOS["Mrep"], 64.0, 4.0, drain_at=ct_res.a[1] - 4.0)
 wire(2, *replica.drain, EAST, replica.drain[1])
 label(2, EAST - 0.2, replica.drain[1], "IB_MX")
 stack(*ct_res.a, 1, 2)
@@ -639,7 +432,7 @@ tap("ptap1", 61.0, 1.6, 20.0, 0.78)
 stack(62.0, 2.0, 1, 2)
 wire(2, 62.0, 2.0, 62.0, VSS_LOW)
 
-replica_switch = Mos("Mrsw", 66.5, 4.0)
+replica_switch = Mos(MOS["Mrsw"], 66.5, 4.0)
 stack(*replica.source, 1, 2)
 x, y = replica_switch.drain
 path(2, replica.source, (replica.source[0], 2.6), (x, 2.6), (x, y))
@@ -650,7 +443,7 @@ wire(2, CGATE_X, y, x, y)
 stack(CGATE_X, y, 2, 3)
 wire(3, CGATE_X, CGATE_Y, CGATE_X, y)
 
-ct_pull_down = Mos("Mctpd", 74.0, 4.0)
+ct_pull_down = Mos(MOS["Mctpd"], 74.0, 4.0)
 wire(1, *ct_pull_down.source, ct_pull_down.source[0], 2.0)
 x, y = ct_pull_down.drain
 stack(x, y, 2, 3)
@@ -664,8 +457,4 @@ wire(3, ENB_X, ENB_Y, ENB_X, 8.0)
 # ============================================================================
 # Output
 # ============================================================================
-top.flatten(True)
-os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(OUT, options)
+draw.finish(OUT)
