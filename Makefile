@@ -86,9 +86,9 @@ build/pf_seq_cells.spice: build/pf_seq.json tools/seq_spice.py
 # the interpreter that carries the klayout module
 PYTHON_EXE ?= $(PYTHON)
 
-build/gds/pf_core.gds: layout/pf_core.py layout/draw.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/pf_core.py $@
+	$(PYTHON_EXE) $< $@
 
 clean:
 	rm -f build/pf_seq.vvp build/pf_seq_tb.vvp build/pf_seq.json build/pf_seq_gates.v \
