@@ -39,7 +39,7 @@ vsupply_s  vdd_s  0 dc {vdd} pwl(0 0 {tslow} {vdd})
 * Loads
 * ----------------------------------------------------------------------------
 .subckt loads lna mx bb
-xlna lna lna 0 0 sg13_lv_nmos w=2u l=0.13u
+xlna lna lna 0 0 sg13_lv_nmos w=40u l=0.13u
 xmx  mx  mx  0 0 sg13_lv_nmos w=12.5u l=0.13u
 xbb  bb  bb  0 0 sg13_lv_nmos w=2u l=0.5u
 cwlna lna 0 5f

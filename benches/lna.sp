@@ -34,7 +34,8 @@ Clsn     ifns     0        1p
 * ============================================================================
 Vrf      rfn      0        dc 0 ac 1
 Rsrc     rfn      rfin     50
-Xlna     rfin lop lon pd gt0 gt1 en pre clamp ifp ifn vdd vdd vdd vdd vdd 0 pf_analog
+Vsupl    vddl     0        {vdd}
+Xlna     rfin lop lon pd gt0 gt1 en pre clamp ifp ifn vddl vdd vdd vdd vdd 0 pf_analog
 Rload    ifp      ifn      2k
 Cloadp   ifp      0        1p
 Cloadn   ifn      0        1p
@@ -59,7 +60,9 @@ let vcm_out = (v(ifp) + v(ifn))/2
 echo "vds_m1 = $&vds_m1"
 echo "v_if_min = $&v_if_min"
 echo "vds_sw = $&vds_sw"
+let i_lna_ma = -1e3*i(vsupl)
 echo "vcm_out = $&vcm_out"
+echo "i_lna_ma = $&i_lna_ma"
 
 * ngspice adds 27 K to a resistor given temp, so dtemp puts both sources at 290 K
 let dt = 16.85 - v(tcorner)

@@ -20,9 +20,16 @@ XM4     PG     PG   VDDA   VDDA   sg13_lv_pmos w=8u  l=1u ng=2    $ unit mirror,
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
-XMLNA   IB_LNA PG   VDDA   VDDA   sg13_lv_pmos w=40u l=1u ng=10   $ 5 units, 100 uA precharges the LNA DC block fast
 XMMX    IB_MX  PG   VDDA   VDDA   sg13_lv_pmos w=16u l=1u ng=4    $ two units, the mixer replica runs at 1/6
-XMBB    IB_BB  PG   VDDA   VDDA   sg13_lv_pmos w=8u  l=1u ng=2    $ one unit
+XMBB    IB_BB  PG   VDDA   VDDA   sg13_lv_pmos w=24u l=1u ng=6    $ three units, one sink finger of five
+
+* LNA mirror, 600 uA into one of M1's five fingers
+* A second mirror from NG keeps 30 more PMOS units off PG, which would slow
+* the start-up. Both mirrors read about 8 % high against their diodes, so
+* 4 x 7 units stand for the nominal 30.
+XMLN    PL     NG   VSS    VSS    sg13_lv_nmos w=16u l=1u ng=4    $ four XM1 fingers, 80 uA
+XMLD    PL     PL   VDDA   VDDA   sg13_lv_pmos w=20u l=0.5u ng=1  $ about 0.25 V overdrive
+XMLNA   IB_LNA PL   VDDA   VDDA   sg13_lv_pmos w=140u l=0.5u ng=7 $ seven XMLD fingers
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -43,6 +50,7 @@ XMFOOT   FOOT   EN    VSS  VSS    sg13_lv_nmos w=0.5u  l=0.13u    $ switch
 XMINVP  ENB    EN   VDDA   VDDA   sg13_lv_pmos w=0.3u l=0.13u     $ minimum inverter
 XMINVN  ENB    EN   VSS    VSS    sg13_lv_nmos w=0.3u l=0.13u     $ minimum inverter
 XMOFFP  PG     EN   VDDA   VDDA   sg13_lv_pmos w=0.5u l=0.13u     $ switch
+XMOFFL  PL     EN   VDDA   VDDA   sg13_lv_pmos w=0.5u l=0.13u     $ switch
 XMOFFN  NG     ENB  VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u     $ switch
 
 * ----------------------------------------------------------------------------

@@ -45,8 +45,9 @@ XRdq     DRN     VDDLNA  VSS     rppd w=5u l=4u b=0
 * ============================================================================
 * LNA bias
 * ============================================================================
-* 1:30 mirror of M1 fed by 100 uA, stiff enough to precharge the DC block
-XMb      IB_LNA   IB_LNA   VSS     VSS     sg13_lv_nmos w=6.6u  l=0.13u ng=1
+* one of M1's fingers, so the 1:5 ratio holds at every corner. Its 600 uA
+* also precharges the DC block fast.
+XMb      IB_LNA   IB_LNA   VSS     VSS     sg13_lv_nmos w=40u   l=0.13u ng=1
 * 30 kohm keeps its noise below 0.1 dB
 XRg      IB_LNA   gate    VSS     rppd w=0.5u l=59u b=0
 * precharge gate across Rg for the first 100 ns

@@ -15,7 +15,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pf_core.gds"
 MOS = {
     "M1":    ("nmos", 40.0, 5),
     "M2":    ("nmos", 30.0, 5),
-    "Mb":    ("nmos", 6.6,  1),
+    "Mb":    ("nmos", 40.0, 1),
     "Mpcn":  ("nmos", 4.0,  1),
     "Mpcp":  ("pmos", 8.0,  1),
     "Mgpd":  ("nmos", 0.5,  1),
@@ -271,16 +271,9 @@ stack(GATE_X, GATE_Y, 2, 3)
 pull_down = Mos(MOS["Mgpd"], -42.0, 71.2)
 wire(1, *pull_down.source, pull_down.source[0], 63.4)
 
-mirror = Mos(MOS["Mb"], -42.0, 74.0)
-path(1, mirror.source, (-44.0, mirror.source[1]), (-44.0, 63.4))
-x, y = mirror.gate
-stack(x, y, 1, 2)
-wire(2, x, y, IB_X, y)
-stack(IB_X, y, 2, 3)
-
 pre_n = Mos(MOS["Mpcn"], -42.0, 83.0)
 pre_p = Mos(MOS["Mpcp"], -42.0, 90.0)
-for device in (mirror, pre_n, pre_p):
+for device in (pre_n, pre_p):
     x, y = device.drain
     wire(2, x, y, IB_X, y)
     stack(IB_X, y, 2, 3)
@@ -289,6 +282,17 @@ for device in (pre_n, pre_p):
     stack(x, y, 1, 2)
     wire(2, x, y, GATE_X, y)
     stack(GATE_X, y, 2, 3)
+
+# mirror, one of M1's fingers in the same ring
+mirror = Mos(MOS["Mb"], -37.0, 65.0, drain_at=35.0)
+wire(1, *mirror.source, mirror.source[0], 63.4)
+x, y = mirror.gate
+stack(x, y, 1, 2)
+wire(2, x, y, IB_X, y)
+stack(IB_X, y, 2, 3)
+x, y = mirror.drain
+wire(2, x, y, IB_X, y)
+stack(IB_X, y, 2, 3)
 
 # ntap1 draws nBuLay, which must clear M2's Activ by 1 um
 tap("ntap1", -44.3, 92.5, 1.0, 3.0)
@@ -301,7 +305,7 @@ stack(-43.8, VDDLNA_Y, 2, 3)
 stack(*gate_res.a, 1, 2)
 wire(2, gate_res.a[0], gate_res.a[1], gate_res.a[0], IB_LNA_Y)
 wire(2, WEST, IB_LNA_Y, IB_X, IB_LNA_Y)
-wire(3, IB_X, mirror.drain[1], IB_X, IB_LNA_Y)
+wire(3, IB_X, pre_n.drain[1], IB_X, IB_LNA_Y)
 stack(IB_X, IB_LNA_Y, 2, 3)
 label(2, WEST + 0.2, IB_LNA_Y, "IB_LNA")
 wire(2, WEST, VDDLNA_Y, 13.5, VDDLNA_Y)
