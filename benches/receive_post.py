@@ -25,7 +25,7 @@ CURRENT_BAND   = 0.03
 CM_BAND_V      = 0.020
 FINAL_RELATIVE = 0.01
 FINAL_ABSOLUTE = 0.002
-GAIN_PERIODS   = 2
+GAIN_PERIODS   = 1
 POWER_SPAN_S   = 100e-9
 
 WAKE_COLUMNS = ["i_lna", "i_mx", "i_lo", "i_bb", "i_a", "ifp", "ifn", "rdy", "pd"]
@@ -36,8 +36,8 @@ SUPPLIES = ["i_lna", "i_mx", "i_lo", "i_bb", "i_a"]
 def figures(wake, reference, vdd):
     """Figures of a wake-up record against the record of the settled copy.
 
-    The gain and the power are left out when the record does not hold two IF
-    periods after both RDY and the settled point.
+    The gain and the power are left out when the record does not hold a whole
+    IF period after both RDY and the settled point.
     """
     time = wake["time"]
     grid, _ = measure.resample(time, time, STEP_S)
@@ -109,7 +109,7 @@ def figures(wake, reference, vdd):
     if rdy_rise is None or window_start < max(settle, rdy_rise):
         return result
 
-    # conversion gain over the last two IF periods
+    # conversion gain over the last IF period
     differential = uniform("ifp") - uniform("ifn")
     amplitude = measure.tone_amplitude(grid, differential, IF_HZ, GAIN_PERIODS)
     result["cg_db"] = 20 * math.log10(amplitude / PORT_PEAK_V)
@@ -133,7 +133,7 @@ def main():
         print("RDY never rose", file=sys.stderr)
         return 1
     if "cg_db" not in result:
-        print("the record ends less than two IF periods after wake-up", file=sys.stderr)
+        print("the record ends less than one IF period after wake-up", file=sys.stderr)
         return 1
     return 0
 

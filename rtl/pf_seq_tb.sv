@@ -15,7 +15,7 @@ module pf_seq_tb;
     localparam int  EDGE_S      = 2;
     localparam int  EDGE_PRE    = EDGE_S + 2;
     localparam int  EDGE_CLAMP  = EDGE_S + 3;
-    localparam int  EDGE_RDY    = EDGE_S + 7;
+    localparam int  EDGE_RDY    = EDGE_S + 5;
 
     logic ref_clock = 1'b0;
     logic pd        = 1'bx;
@@ -153,8 +153,8 @@ module pf_seq_tb;
 
     always @(posedge rdy)
         if (timing_armed && pd === 1'b0) begin
-            expect_time("rdy rise from s", $realtime - bias_at, 350.0, 350.0);
-            expect_time("rdy rise from PD", $realtime - pd_fall_at, 400.0, 450.0);
+            expect_time("rdy rise from s", $realtime - bias_at, 250.0, 250.0);
+            expect_time("rdy rise from PD", $realtime - pd_fall_at, 300.0, 350.0);
         end
 
     // ------------------------------------------------------------------------
@@ -237,8 +237,8 @@ module pf_seq_tb;
             for (int n = 0; n < 8; n++) begin
                 lead = (n == 0) ? 2.0 : (n == 1) ? 48.0 : random_real(0.1, 49.9);
                 s_from_fall = lead + REF_PERIOD;
-                window_start = '{0.0, s_from_fall, s_from_fall + 100.0, s_from_fall + 150.0, s_from_fall + 350.0};
-                window_end   = '{s_from_fall, s_from_fall + 100.0, s_from_fall + 150.0, s_from_fall + 350.0, s_from_fall + 450.0};
+                window_start = '{0.0, s_from_fall, s_from_fall + 100.0, s_from_fall + 150.0, s_from_fall + 250.0};
+                window_end   = '{s_from_fall, s_from_fall + 100.0, s_from_fall + 150.0, s_from_fall + 250.0, s_from_fall + 350.0};
                 wake(lead, on_grid((window_start[phase] + window_end[phase]) / 2.0 + 0.3), 100.0);
             end
         end

@@ -21,7 +21,7 @@ SPEC.loader.exec_module(receive_post)
 VDD = 1.2
 LO_HZ = 2.44e9
 PD_FALL = 10e-9
-WAKE_STOP = 670e-9
+WAKE_STOP = 470e-9
 REFERENCE_STOP = 220e-9
 
 
@@ -72,11 +72,11 @@ def exponential(start, tau):
 def test_normal_wake():
     # LNA current rises with tau 20 ns from 150 ns: 3 % band 70 ns later
     wake = exponential(150e-9, 20e-9)
-    result = receive_post.figures(*record(wake, rdy_at=PD_FALL + 420e-9), VDD)
+    result = receive_post.figures(*record(wake, rdy_at=PD_FALL + 320e-9), VDD)
     expected_settle = 150e-9 + 20e-9 * math.log(1 / 0.03) - PD_FALL
     assert result["settle_ns"] == pytest.approx(expected_settle * 1e9, abs=2)
-    assert result["rdy_ns"] == pytest.approx(420, abs=0.5)
-    assert result["rdy_margin_ns"] == pytest.approx(420 - expected_settle * 1e9, abs=2)
+    assert result["rdy_ns"] == pytest.approx(320, abs=0.5)
+    assert result["rdy_margin_ns"] == pytest.approx(320 - expected_settle * 1e9, abs=2)
     # 5 mV differential peak against 1 mV at the port
     assert result["cg_db"] == pytest.approx(20 * math.log10(5), abs=0.1)
     assert result["power_mw"] == pytest.approx((3 + 0.6 + 1.5 + 0.6 + 0.2) * 1.2, rel=0.01)
@@ -87,23 +87,38 @@ def test_gain_sign_and_factor():
     def wake(t):
         return np.ones_like(t)
 
-    low = receive_post.figures(*record(wake, 400e-9, tone_peak=0.5e-3), VDD)
-    high = receive_post.figures(*record(wake, 400e-9, tone_peak=1e-3), VDD)
+    low = receive_post.figures(*record(wake, 300e-9, tone_peak=0.5e-3), VDD)
+    high = receive_post.figures(*record(wake, 300e-9, tone_peak=1e-3), VDD)
     assert low["cg_db"] == pytest.approx(-6.02, abs=0.1)
     assert high["cg_db"] - low["cg_db"] == pytest.approx(6.02, abs=0.05)
 
 
+def test_one_period_window_ignores_lo_products():
+    # The LO, the RF tone and their sum complete whole periods in the last
+    # 100 ns, so feedthrough of each, ten times the IF tone, leaves the gain.
+    def wake(t):
+        return np.ones_like(t)
+
+    wake_record, reference = record(wake, 300e-9, tone_peak=2e-3)
+    t = wake_record["time"]
+    for frequency in (2.44e9, 2.45e9, 4.89e9):
+        leak = 10e-3 * np.sin(2 * math.pi * frequency * t + 0.3)
+        wake_record["ifp"] = wake_record["ifp"] + leak
+    result = receive_post.figures(wake_record, reference, VDD)
+    assert result["cg_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
 def test_late_wake_against_settled_reference():
-    # Precharge opens 11 % low 198 ns after PD, then tau 300 ns: 3 % is reached
-    # only 588 ns after PD falls, although the record's own last 100 ns look final.
+    # Precharge opens 11 % low 198 ns after PD, then tau 150 ns: 3 % is reached
+    # only 393 ns after PD falls, although the record's own last 100 ns look final.
     def wake(t):
         start = PD_FALL + 198e-9
-        settling = 1 - 0.11 * np.exp(-(t - start) / 300e-9)
+        settling = 1 - 0.11 * np.exp(-(t - start) / 150e-9)
         return np.where(t < PD_FALL + 98e-9, 0.0, np.where(t < start, 0.89, settling))
 
-    result = receive_post.figures(*record(wake, rdy_at=PD_FALL + 448e-9), VDD)
-    assert result["settle_lna_ns"] == pytest.approx(587.8, abs=3)
-    assert result["settle_ns"] > 500
+    result = receive_post.figures(*record(wake, rdy_at=PD_FALL + 348e-9), VDD)
+    assert result["settle_lna_ns"] == pytest.approx(392.9, abs=3)
+    assert result["settle_ns"] > 350
     assert result["rdy_margin_ns"] < 0
     # the gain windows would start before the settled point
     assert "cg_db" not in result
@@ -117,20 +132,20 @@ def test_common_mode_band():
     def wake(t):
         return np.ones_like(t)
 
-    result = receive_post.figures(*record(wake, 450e-9, cm_wake=cm), VDD)
+    result = receive_post.figures(*record(wake, 300e-9, cm_wake=cm), VDD)
     expected = 100e-9 + 50e-9 * math.log(0.1 / 0.020) - PD_FALL
     assert result["settle_cm_ns"] == pytest.approx(expected * 1e9, abs=2)
 
 
 def test_drifting_reference_fails():
-    wake, reference = record(lambda t: np.ones_like(t), 450e-9)
+    wake, reference = record(lambda t: np.ones_like(t), 300e-9)
     reference["r_lna"] = reference["r_lna"] * (1 + 0.2 * reference["time"] / reference["time"][-1])
     with pytest.raises(measure.MeasureError):
         receive_post.figures(wake, reference, VDD)
 
 
 def test_missing_pd_edge_fails():
-    wake, reference = record(lambda t: np.ones_like(t), 450e-9)
+    wake, reference = record(lambda t: np.ones_like(t), 300e-9)
     wake["pd"] = np.zeros_like(wake["time"])
     with pytest.raises(measure.MeasureError):
         receive_post.figures(wake, reference, VDD)
@@ -150,8 +165,8 @@ def test_settle_is_the_later_quantity_in_both_orders():
     band = 20e-9 * math.log(1 / 0.03)
     expected = (150e-9 + band - PD_FALL) * 1e9
 
-    lna_late = receive_post.figures(*record(late, 450e-9, mx_wake=early), VDD)
-    mx_late = receive_post.figures(*record(early, 450e-9, mx_wake=late), VDD)
+    lna_late = receive_post.figures(*record(late, 300e-9, mx_wake=early), VDD)
+    mx_late = receive_post.figures(*record(early, 300e-9, mx_wake=late), VDD)
     assert lna_late["settle_ns"] == pytest.approx(expected, abs=2)
     assert mx_late["settle_ns"] == pytest.approx(expected, abs=2)
     assert lna_late["settle_mx_ns"] == pytest.approx(expected - 50, abs=2)
@@ -161,7 +176,7 @@ def test_settle_is_the_later_quantity_in_both_orders():
 def test_final_comes_from_the_settled_copy():
     # The wake-up record ends at 1.00 while the settled copy reads 1.02, so
     # the 3 % band is crossed at 1 - 0.9894 instead of 1 - 0.97.
-    wake, reference = record(exponential(100e-9, 20e-9), 450e-9)
+    wake, reference = record(exponential(100e-9, 20e-9), 300e-9)
     reference["r_lna"] = reference["r_lna"] * 1.02
     result = receive_post.figures(wake, reference, VDD)
     expected = 100e-9 + 20e-9 * math.log(1 / (1 - 0.97 * 1.02)) - PD_FALL
@@ -170,19 +185,19 @@ def test_final_comes_from_the_settled_copy():
 
 
 def test_late_rdy_leaves_gain_and_power_out():
-    # RDY 20 ns after the gain windows start
+    # RDY 20 ns after the gain window starts
     wake_shape = exponential(100e-9, 20e-9)
-    late = receive_post.figures(*record(wake_shape, WAKE_STOP - 200e-9 + 20e-9), VDD)
-    assert late["rdy_ns"] == pytest.approx((WAKE_STOP - 180e-9 - PD_FALL) * 1e9, abs=0.5)
+    late = receive_post.figures(*record(wake_shape, WAKE_STOP - 100e-9 + 20e-9), VDD)
+    assert late["rdy_ns"] == pytest.approx((WAKE_STOP - 80e-9 - PD_FALL) * 1e9, abs=0.5)
     assert "cg_db" not in late
     assert "power_mw" not in late
 
-    in_time = receive_post.figures(*record(wake_shape, WAKE_STOP - 200e-9 - 20e-9), VDD)
+    in_time = receive_post.figures(*record(wake_shape, WAKE_STOP - 100e-9 - 20e-9), VDD)
     assert in_time["cg_db"] == pytest.approx(20 * math.log10(5), abs=0.1)
 
 
 def test_short_reference_fails():
-    wake, reference = record(lambda t: np.ones_like(t), 450e-9)
+    wake, reference = record(lambda t: np.ones_like(t), 300e-9)
     short = reference["time"] < 180e-9
     reference = {name: values[short] for name, values in reference.items()}
     with pytest.raises(measure.MeasureError):
@@ -205,7 +220,7 @@ def write_run(folder, rdy_at):
 
 
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, PD_FALL + 420e-9)
+    write_run(tmp_path, PD_FALL + 320e-9)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert receive_post.main() == 0
@@ -213,18 +228,18 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     for name in ["cg_db", "settle_ns", "settle_lna_ns", "settle_mx_ns", "settle_cm_ns",
                  "rdy_ns", "rdy_margin_ns", "power_mw", "bb_peak_ma"]:
         assert math.isfinite(float(printed[name]))
-    assert float(printed["rdy_ns"]) == pytest.approx(420, abs=0.5)
+    assert float(printed["rdy_ns"]) == pytest.approx(320, abs=0.5)
 
 
 def test_main_fails_on_late_rdy(tmp_path, monkeypatch):
-    write_run(tmp_path, WAKE_STOP - 180e-9)
+    write_run(tmp_path, WAKE_STOP - 80e-9)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert receive_post.main() == 1
 
 
 def test_main_fails_without_reference(tmp_path, monkeypatch):
-    write_run(tmp_path, PD_FALL + 420e-9)
+    write_run(tmp_path, PD_FALL + 320e-9)
     (tmp_path / "receive_ref.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
@@ -233,7 +248,7 @@ def test_main_fails_without_reference(tmp_path, monkeypatch):
 
 
 def test_main_fails_on_garbled_reference(tmp_path, monkeypatch):
-    write_run(tmp_path, PD_FALL + 420e-9)
+    write_run(tmp_path, PD_FALL + 320e-9)
     (tmp_path / "receive_ref.txt").write_text("time r_lna r_mx r_ifp r_ifn\n0 1 2 3\n1e-9 1 2 3 x\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
