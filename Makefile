@@ -26,7 +26,9 @@ CONFIGS  := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.to
 
 .PHONY: all seq_sim clean deps receive test pytest signoff
 
-all: build/pf_seq.vvp build/pf_seq_cells.spice build/gds/pf_core.gds
+GDS      := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/draw.py,$(wildcard layout/*.py)))
+
+all: build/pf_seq.vvp build/pf_seq_cells.spice $(GDS)
 
 build:
 	mkdir -p build
@@ -92,7 +94,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 
 clean:
 	rm -f build/pf_seq.vvp build/pf_seq_tb.vvp build/pf_seq.json build/pf_seq_gates.v \
-	      build/pf_seq_synth.log build/pf_seq_cells.spice build/gds/pf_core.gds
+	      build/pf_seq_synth.log build/pf_seq_cells.spice $(GDS)
 
 # ----------------------------------------------------------------------------
 # Crossing corners, outside CI

@@ -6,7 +6,7 @@ bbsf testbench
 .param vin_cm  = 0.85
 .param tone    = 10e6
 .param tone_pk = 10m
-.param ib_ref  = 20u
+.param ib_ref  = 60u
 
 * ----------------------------------------------------------------------------
 * Supplies, bias current and control
@@ -42,6 +42,19 @@ Rload  outp   outn  2k
 Cloadp outp   0     1p
 Cloadn outn   0     1p
 
+* ----------------------------------------------------------------------------
+* Sink replicas
+* ----------------------------------------------------------------------------
+
+* The extraction renumbers the sink fingers, so VDSAT is read from one copy of
+* a sink finger held at the sinks' own VGS and VDS through ideal sources. The
+* copy must keep the finger size of cells/pf_bbsf.spice.
+Egate  sg     0     ib    0  1
+Edrnp  sdp    0     outp  0  1
+Edrnn  sdn    0     outn  0  1
+Xsinkp sdp    sg    0     0  sg13_lv_nmos w=30u l=0.26u ng=1
+Xsinkn sdn    sg    0     0  sg13_lv_nmos w=30u l=0.26u ng=1
+
 .options method=gear reltol=1e-4
 .tran 0.1n 760n
 
@@ -51,7 +64,7 @@ Cloadn outn   0     1p
 
 .control
 save v(inp) v(inn) v(outp) v(outn) i(vddbb)
-save @n.xdut.xmsp.nsg13_lv_nmos[vdss] @n.xdut.xmsn.nsg13_lv_nmos[vdss]
+save @n.xsinkp.nsg13_lv_nmos[vdss] @n.xsinkn.nsg13_lv_nmos[vdss]
 run
 
 let t_release = 160.5e-9
@@ -84,8 +97,8 @@ let idd_ma = -idd_avg*1e3
 * sink saturation, VDS minus the model's VDSAT
 meas tran vds_p avg v(outp) from=$&t_start to=$&t_stop
 meas tran vds_n avg v(outn) from=$&t_start to=$&t_stop
-meas tran vdsat_p avg @n.xdut.xmsp.nsg13_lv_nmos[vdss] from=$&t_start to=$&t_stop
-meas tran vdsat_n avg @n.xdut.xmsn.nsg13_lv_nmos[vdss] from=$&t_start to=$&t_stop
+meas tran vdsat_p avg @n.xsinkp.nsg13_lv_nmos[vdss] from=$&t_start to=$&t_stop
+meas tran vdsat_n avg @n.xsinkn.nsg13_lv_nmos[vdss] from=$&t_start to=$&t_stop
 let vdsat_margin_mv = 1e3*min(vds_p - vdsat_p, vds_n - vdsat_n)
 let sink_vdsat_mv = 1e3*max(vdsat_p, vdsat_n)
 
