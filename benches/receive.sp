@@ -57,10 +57,10 @@ save @vlna[i] @vmx[i] @vlo[i] @vbb[i] @va[i] ifp ifn rdy pd
 * ran slower in a 40 ns test. Set it back to the usual 7.
 set xtrtol=7
 
-* RDY rises 350 ns after PD at the latest, and the gain and power windows
-* (the last IF period) must start after it, so the run stops 460 ns after
+* RDY rises 300 ns after PD at the latest, and the gain and power windows
+* (the last IF period) must start after it, so the run stops 410 ns after
 * PD. The post refuses a record that ends sooner.
-tran 10p 470n
+tran 10p 420n
 rusage time tranpoints traniter
 linearize
 let i_lna = -@vlna[i]

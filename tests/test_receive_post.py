@@ -21,7 +21,7 @@ SPEC.loader.exec_module(receive_post)
 VDD = 1.2
 LO_HZ = 2.44e9
 PD_FALL = 10e-9
-WAKE_STOP = 470e-9
+WAKE_STOP = 420e-9
 REFERENCE_STOP = 220e-9
 
 
@@ -72,11 +72,11 @@ def exponential(start, tau):
 def test_normal_wake():
     # LNA current rises with tau 20 ns from 150 ns: 3 % band 70 ns later
     wake = exponential(150e-9, 20e-9)
-    result = receive_post.figures(*record(wake, rdy_at=PD_FALL + 320e-9), VDD)
+    result = receive_post.figures(*record(wake, rdy_at=PD_FALL + 270e-9), VDD)
     expected_settle = 150e-9 + 20e-9 * math.log(1 / 0.03) - PD_FALL
     assert result["settle_ns"] == pytest.approx(expected_settle * 1e9, abs=2)
-    assert result["rdy_ns"] == pytest.approx(320, abs=0.5)
-    assert result["rdy_margin_ns"] == pytest.approx(320 - expected_settle * 1e9, abs=2)
+    assert result["rdy_ns"] == pytest.approx(270, abs=0.5)
+    assert result["rdy_margin_ns"] == pytest.approx(270 - expected_settle * 1e9, abs=2)
     # 5 mV differential peak against 1 mV at the port
     assert result["cg_db"] == pytest.approx(20 * math.log10(5), abs=0.1)
     assert result["power_mw"] == pytest.approx((3 + 0.6 + 1.5 + 0.6 + 0.2) * 1.2, rel=0.01)
@@ -109,14 +109,14 @@ def test_one_period_window_ignores_lo_products():
 
 
 def test_late_wake_against_settled_reference():
-    # Precharge opens 11 % low 198 ns after PD, then tau 150 ns: 3 % is reached
-    # only 393 ns after PD falls, although the record's own last 100 ns look final.
+    # Precharge opens 11 % low 198 ns after PD, then tau 150 ns: 3 % of the
+    # settled copy's final is reached only 393 ns after PD falls.
     def wake(t):
         start = PD_FALL + 198e-9
         settling = 1 - 0.11 * np.exp(-(t - start) / 150e-9)
         return np.where(t < PD_FALL + 98e-9, 0.0, np.where(t < start, 0.89, settling))
 
-    result = receive_post.figures(*record(wake, rdy_at=PD_FALL + 348e-9), VDD)
+    result = receive_post.figures(*record(wake, rdy_at=PD_FALL + 298e-9), VDD)
     assert result["settle_lna_ns"] == pytest.approx(392.9, abs=3)
     assert result["settle_ns"] > 350
     assert result["rdy_margin_ns"] < 0
@@ -220,7 +220,7 @@ def write_run(folder, rdy_at):
 
 
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, PD_FALL + 320e-9)
+    write_run(tmp_path, PD_FALL + 270e-9)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert receive_post.main() == 0
@@ -228,7 +228,7 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     for name in ["cg_db", "settle_ns", "settle_lna_ns", "settle_mx_ns", "settle_cm_ns",
                  "rdy_ns", "rdy_margin_ns", "power_mw", "bb_peak_ma"]:
         assert math.isfinite(float(printed[name]))
-    assert float(printed["rdy_ns"]) == pytest.approx(320, abs=0.5)
+    assert float(printed["rdy_ns"]) == pytest.approx(270, abs=0.5)
 
 
 def test_main_fails_on_late_rdy(tmp_path, monkeypatch):
@@ -239,7 +239,7 @@ def test_main_fails_on_late_rdy(tmp_path, monkeypatch):
 
 
 def test_main_fails_without_reference(tmp_path, monkeypatch):
-    write_run(tmp_path, PD_FALL + 320e-9)
+    write_run(tmp_path, PD_FALL + 270e-9)
     (tmp_path / "receive_ref.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
@@ -248,7 +248,7 @@ def test_main_fails_without_reference(tmp_path, monkeypatch):
 
 
 def test_main_fails_on_garbled_reference(tmp_path, monkeypatch):
-    write_run(tmp_path, PD_FALL + 320e-9)
+    write_run(tmp_path, PD_FALL + 270e-9)
     (tmp_path / "receive_ref.txt").write_text("time r_lna r_mx r_ifp r_ifn\n0 1 2 3\n1e-9 1 2 3 x\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
