@@ -12,7 +12,7 @@ import sys
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 
-from potash import measure, model  # noqa: E402
+from potash import measure, model, twotone  # noqa: E402
 from potash.measure import MeasureError  # noqa: E402
 
 # ============================================================================
@@ -22,8 +22,8 @@ LO_HZ          = 2.44e9
 RF_HZ          = 2.45e9
 IMAGE_HZ       = 2 * LO_HZ - RF_HZ
 IF_HZ          = RF_HZ - LO_HZ
-MIXER_RF_HZ    = 2.48e9
-MIXER_IF_HZ    = MIXER_RF_HZ - LO_HZ
+MIXER_F1_HZ    = LO_HZ + 80e6
+MIXER_F2_HZ    = LO_HZ + 120e6
 MIXER_SPAN_S   = 25e-9
 CHAIN_SPAN_S   = 100e-9
 PORT_PEAK_V    = 1e-3       # -50 dBm available into 50 ohm
@@ -87,6 +87,13 @@ def amplitude(record, name, frequency, span):
     return measure.tone_amplitude(record["time"], record[name], frequency, span * frequency)
 
 
+def bins(record, name, frequencies, span):
+    """Peak amplitudes of several tones over the last span, which holds whole
+    periods of each."""
+    time, value = twotone.last_span(record["time"], record[name], span)
+    return [abs(twotone.bin_amplitude(time, value, frequency)) for frequency in frequencies]
+
+
 # ============================================================================
 # Stage figures
 # ============================================================================
@@ -124,22 +131,38 @@ def lna_stage():
 
 
 def mixer_stage(blocks, mixer, bb_gain):
-    """Gates to IF nodes. The run's 40 MHz IF is carried to 10 MHz by the IF
-    node's own impedance, read at both frequencies."""
-    gates = amplitude(mixer, "gates", MIXER_RF_HZ, MIXER_SPAN_S)
-    out = amplitude(mixer, "mixer_out", MIXER_IF_HZ, MIXER_SPAN_S)
-    gain = out / gates * echoed(blocks, "z_if_10") / echoed(blocks, "z_if_40")
+    """Gates to IF nodes, from the running mixer's two-tone run.
 
-    # square-law terms cancel in the pair, odd terms pass the commutation
-    dc = measure.read_wrdata("model_mix_dc.txt", ["v_mix"])
-    first, third = model.odd_terms(dc["time"], dc["v_mix"])
+    Each IF tone is referred to its IF current through the IF node's own
+    impedance, so the gain is carried to 10 MHz and the products compare
+    with the tones. The intercept is the low side, whose product falls at
+    40 MHz near the receive IF. The high side's product at 160 MHz lies far
+    down the IF node's roll-off and is returned for comparison only.
+    """
+    f1, f2 = MIXER_F1_HZ, MIXER_F2_HZ
+    gate1, gate2 = bins(mixer, "gates", [f1, f2], MIXER_SPAN_S)
+    outputs = bins(mixer, "mixer_out", [f - LO_HZ for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)],
+                   MIXER_SPAN_S)
+    impedances = [echoed(blocks, f"z_if_{megahertz}") for megahertz in (80, 120, 40, 160)]
+    current1, current2, current_low, current_high = [
+        output / impedance for output, impedance in zip(outputs, impedances)]
+    gain = current1 / gate1 * echoed(blocks, "z_if_10")
 
     # white noise at the IF keeps its density when the LO commutates, while
     # the signal sees the conversion gain
     density = echoed(blocks, "if_out_noise") / (gain * bb_gain)
-    return model.Stage("mixer", gain, 1 + model.noise_factor(density),
-                       model.iip3_from_terms(first, third),
-                       echoed(blocks, "op_mix_offset"))
+    stage = model.Stage("mixer", gain, 1 + model.noise_factor(density),
+                        model.two_tone_iip3(gate1, gate2, current1, current_low),
+                        echoed(blocks, "op_mix_offset"))
+    return stage, model.two_tone_iip3(gate2, gate1, current2, current_high)
+
+
+def mixer_static_iip3():
+    """The pair's odd terms from its DC transfer with one LO phase on, for
+    comparison only: the running mixer's products stand well above them."""
+    dc = measure.read_wrdata("model_mix_dc.txt", ["v_mix"])
+    first, third = model.odd_terms(dc["time"], dc["v_mix"])
+    return model.iip3_from_terms(first, third)
 
 
 def follower_stage(blocks):
@@ -200,7 +223,7 @@ def evaluate(blocks):
 
     lna = lna_stage()
     followers = follower_stage(blocks)
-    mixing = mixer_stage(blocks, mixer, followers.gain)
+    mixing, mixer_high_side = mixer_stage(blocks, mixer, followers.gain)
     stages = [lna["stage"], mixing, followers]
 
     # conversion gain against the available port voltage
@@ -233,6 +256,8 @@ def evaluate(blocks):
         "mixer_cg_db":      20 * math.log10(mixing.gain),
         "mixer_nf_db":      mixing.noise_figure_db,
         "mixer_iip3_mv":    1e3 * mixing.iip3,
+        "mixer_iip3_high_mv": 1e3 * mixer_high_side,
+        "mixer_static_iip3_mv": 1e3 * mixer_static_iip3(),
         "bb_gain_db":       20 * math.log10(followers.gain),
         "bb_iip3_mv":       1e3 * followers.iip3,
         "bb_p1db_mv":       1e3 * model.compressed_input(followers.iip3),

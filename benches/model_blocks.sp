@@ -132,13 +132,19 @@ noise v(ifp,ifn) vrf lin 1 10e6 10e6
 let out_noise = onoise_spectrum
 echo "if_out_noise = $&out_noise"
 
-* IF node impedance at the model's two IFs
-ac lin 4 10e6 40e6
+* IF node impedance at the receive IF and at the mixer run's tones
+ac lin 16 10e6 160e6
 let z_if = abs(v(ifxpm) - v(ifxnm))
 let z_if_10 = z_if[0]
 let z_if_40 = z_if[3]
+let z_if_80 = z_if[7]
+let z_if_120 = z_if[11]
+let z_if_160 = z_if[15]
 echo "z_if_10 = $&z_if_10"
 echo "z_if_40 = $&z_if_40"
+echo "z_if_80 = $&z_if_80"
+echo "z_if_120 = $&z_if_120"
+echo "z_if_160 = $&z_if_160"
 
 * followers: gain at the IF and at the LO
 ac lin 1 10e6 10e6

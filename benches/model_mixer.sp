@@ -1,18 +1,29 @@
-* Potash-Front model mixer run: gates to IF, LO leakage, 2.48 GHz tone
+* Potash-Front model mixer run: two tones at the gates, LO leakage
 * ----------------------------------------------------------------------------
-* model_mixer.sp   Mixer conversion and LO leakage in the chain
+* model_mixer.sp   Running mixer alone: conversion, intercept and LO leakage
 * ----------------------------------------------------------------------------
-* A 2.48 GHz tone puts the IF at 40 MHz, so 25 ns hold whole periods of the
-* tone (62), the LO (61) and the IF (1). The mixer figure is the IF over the
-* gate voltage, so the LNA in front only sets the drive.
+* Tone currents into DRN drive the gates through the tank and the balun, the
+* source impedance that M2's drain gives them, while RFIN rests on 50 ohm.
+* So the gates carry clean tones, and what distorts is the running mixer
+* alone. Its third-order term is read from two tones, because the running
+* mixer's two-tone products stand 3 dB above what its static transfer
+* predicts and 10 dB above its single-tone compression (doc/failures.rst).
+*
+* Tones at LO + 80 and LO + 120 MHz put the products at LO + 40 and
+* LO + 160 MHz, so every tone at the gates and at the IF nodes completes
+* whole periods in 25 ns: the tones (63 and 64), the products (62 and 65), the
+* LO (61) and the IFs (1 to 4).
 .include $ROOT/cells/pf_coils.spice
 .include $ROOT/cells/pf_analog.spice
 
 * as in the receive bench, and half the steps of 1e-4
 .options reltol=1e-3
-.param tlo      = {1/2.44e9}
+.param flo      = 2.44e9
+.param tlo      = {1/flo}
 .param tedge_lo = 30p
-.param tone     = 2m
+* 300 uA a tone gives about 35 mV at the gates at tt, where the products
+* stand 45 dB down and still grow by 3 dB for each dB
+.param tone     = 300u
 
 * ============================================================================
 * Analog blocks, enabled, precharge off, clamps released
@@ -23,8 +34,10 @@ Vlo      vddlo    0        {vdd}
 Vbb      vddbb    0        {vdd}
 Va       vdda     0        {vdd}
 
-Vrf      rfs      0        sin(0 {tone} 2.48e9)
-Rrf      rfs      rfin     50
+Rrf      0        rfin     50
+Itone1   xch.drn  0        sin(0 {tone} {flo+80e6})
+Itone2   xch.drn  0        sin(0 {tone} {flo+120e6})
+
 Vlop     lops     0        pulse(0 {vdd} 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})
 Rlop     lops     lop      50
 Vlon     lons     0        pulse({vdd} 0 0 {tedge_lo} {tedge_lo} {tlo/2-tedge_lo} {tlo})

@@ -66,15 +66,17 @@ Cloadp   ifp      0        1p
 Cloadn   ifn      0        1p
 
 .control
-save ifp ifn
+save ifp ifn xdut.secp xdut.secn
 * 50 ns for the LO start to settle, then the 200 ns window
 tran 10p 250n 50n
 rusage time tranpoints traniter
 linearize
 let vout = ifp - ifn
+let vgates = v(xdut.secp) - v(xdut.secn)
 set wr_singlescale
 set wr_vecnames
 wrdata twotone.txt vout
+wrdata twotone_gates.txt vgates
 echo "$&tone_emf $&tone_f1 $&tone_f2 $&tone_flo" > twotone_tones.txt
 .endc
 .end

@@ -49,12 +49,25 @@ def figures(record, emf, f1, f2, f_lo):
     }
 
 
+def lna_figures(gates, emf, f1, f2):
+    """The LNA alone, from the tones and products at the mixer gates."""
+    time, value = twotone.last_span(gates["time"], gates["vgates"], WINDOW_S)
+    tone_dbm = twotone.available_dbm(emf, SOURCE_OHMS)
+    result = twotone.two_tone(time, value, f1, f2, tone_dbm)
+    return {
+        "lna_iip3_dbm": result.worst_dbm,
+        "lna_gain_db":  result.fundamental1_db - 20 * math.log10(emf),
+    }
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         emf, f1, f2, f_lo = read_tones(os.path.join(folder, "twotone_tones.txt"))
         record = measure.read_wrdata(os.path.join(folder, "twotone.txt"), ["vout"])
+        gates = measure.read_wrdata(os.path.join(folder, "twotone_gates.txt"), ["vgates"])
         result = figures(record, emf, f1, f2, f_lo)
+        result.update(lna_figures(gates, emf, f1, f2))
     except measure.MeasureError as error:
         print(f"twotone: {error}", file=sys.stderr)
         return 1

@@ -122,6 +122,24 @@ def iip3_from_terms(first, third):
     return math.sqrt(4 / 3 * abs(first / third))
 
 
+def two_tone_iip3(input1, input2, output1, output_product):
+    """Input IP3 amplitude of the side at 2f1 - f2 from the amplitudes of a
+    two-tone run.
+
+    The product grows as A1^2 A2, so referred to the input through the gain
+    at f1, A_IIP3^2 = A1 A2 |Y1| / |Y(2f1 - f2)|. For y = a1 x + a3 x^3 this is
+    4/3 |a1/a3|. The side at 2f2 - f1 is the same call with the tones swapped.
+    Outputs must share one unit, inputs another.
+    """
+    amplitudes = [abs(value) for value in (input1, input2, output1, output_product)]
+    if not all(math.isfinite(value) and value > 0 for value in amplitudes):
+        raise MeasureError("a two-tone amplitude is zero, nan or inf")
+    first, second, fundamental, product = amplitudes
+    if product >= fundamental:
+        raise MeasureError("the third-order product is as large as the fundamental")
+    return math.sqrt(first * second * fundamental / product)
+
+
 def compressed_input(iip3, compression_db=1.0):
     """Input amplitude at which a cubic stage's gain is compression_db down.
 

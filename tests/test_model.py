@@ -119,6 +119,51 @@ def test_odd_terms_refuses_garbled_sweep():
         model.iip3_from_terms(0.0, 1.0)
 
 
+def cubic_two_tone(a1, a3, amplitude1, amplitude2):
+    """Output amplitudes of y = a1 x + a3 x^3 at f1, f2, 2f1 - f2 and 2f2 - f1,
+    from a sampled record and a DFT, so no formula of the model is reused."""
+    t = np.arange(4000) / 4000
+    x = amplitude1 * np.cos(2 * math.pi * 40 * t) + amplitude2 * np.cos(2 * math.pi * 43 * t)
+    spectrum = np.abs(np.fft.rfft(a1 * x + a3 * x ** 3)) * 2 / t.size
+    return [spectrum[bin] for bin in (40, 43, 37, 46)]
+
+
+def test_two_tone_iip3_of_known_cubic():
+    y1, y2, low, high = cubic_two_tone(2.0, -0.5, 0.05, 0.05)
+    expected = math.sqrt(4 / 3 * 2 / 0.5)
+    assert model.two_tone_iip3(0.05, 0.05, y1, low) == pytest.approx(expected, rel=2e-3)
+    assert model.two_tone_iip3(0.05, 0.05, y2, high) == pytest.approx(expected, rel=2e-3)
+
+
+def test_two_tone_iip3_catches_factor_of_two():
+    y1, _, low, _ = cubic_two_tone(2.0, -0.5, 0.05, 0.05)
+    weak = model.two_tone_iip3(0.05, 0.05, y1, low)
+    y1, _, low, _ = cubic_two_tone(2.0, -1.0, 0.05, 0.05)
+    strong = model.two_tone_iip3(0.05, 0.05, y1, low)
+    assert db(weak ** 2 / strong ** 2) == pytest.approx(3.0103, abs=0.01)
+
+
+@pytest.mark.parametrize("amplitude1, amplitude2", [(0.05, 0.025), (0.025, 0.05)])
+def test_two_tone_iip3_unequal_tones_both_orders(amplitude1, amplitude2):
+    # the low side takes the tones in order, the high side swapped
+    y1, y2, low, high = cubic_two_tone(2.0, -0.5, amplitude1, amplitude2)
+    expected = math.sqrt(4 / 3 * 2 / 0.5)
+    assert model.two_tone_iip3(amplitude1, amplitude2, y1, low) == pytest.approx(expected, rel=2e-3)
+    assert model.two_tone_iip3(amplitude2, amplitude1, y2, high) == pytest.approx(expected, rel=2e-3)
+    # the product read against the other tone's fundamental is off by 3 dB
+    crossed = model.two_tone_iip3(amplitude1, amplitude2, y2, low)
+    assert abs(db(crossed ** 2 / expected ** 2)) == pytest.approx(3.01, abs=0.02)
+
+
+def test_two_tone_iip3_refuses_garbled_amplitudes():
+    with pytest.raises(MeasureError):
+        model.two_tone_iip3(0.05, 0.05, 1.0, 0.0)
+    with pytest.raises(MeasureError):
+        model.two_tone_iip3(0.05, float("nan"), 1.0, 1e-4)
+    with pytest.raises(MeasureError):
+        model.two_tone_iip3(0.05, 0.05, 1.0, 2.0)
+
+
 def tee(series_in, shunt, series_out, frequency):
     z = np.array([[series_in + shunt, shunt], [shunt, series_out + shunt]], dtype=complex)
     z = np.broadcast_to(z, (frequency.size, 2, 2))

@@ -236,3 +236,66 @@ def test_bad_power_inputs():
         twotone.available_dbm(0.0)
     with pytest.raises(measure.MeasureError):
         twotone.available_dbm(1e-3, -50)
+
+
+# ============================================================================
+# Bench posts: the LNA at the gates and the mixer alone
+# ============================================================================
+
+def load_post(name):
+    import importlib.util
+    import os
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", name + ".py")
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+RF1, RF2, RF_LO = 2.455e9, 2.460e9, 2.44e9
+
+
+def mixer_record(a1, a3, amplitude):
+    """Gates carry two RF tones; the IF nodes carry the cubic of their
+    down-converted copies, as an ideal commutation would give."""
+    t = np.arange(0, 250e-9, 10e-12)
+    gates = amplitude * (np.cos(2 * math.pi * RF1 * t) + np.cos(2 * math.pi * RF2 * t))
+    x = amplitude * (np.cos(2 * math.pi * (RF1 - RF_LO) * t) + np.cos(2 * math.pi * (RF2 - RF_LO) * t))
+    return {"time": t, "vgates": gates, "vif": a1 * x + a3 * x**3, "vout": 0.7 * x}
+
+
+def test_mixer_post_known_cubic():
+    post = load_post("twotone_mixer_post")
+    result = post.figures(mixer_record(1.5, -2.0, 12e-3), RF1, RF2, RF_LO)
+    expected = 1e3 * math.sqrt(4 / 3 * 1.5 / 2.0)
+    assert result["mixer_iip3_mv"] == pytest.approx(expected, rel=1e-3)
+    assert result["gate1_mv"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_mixer_post_catches_factor_of_two():
+    post = load_post("twotone_mixer_post")
+    weak = post.figures(mixer_record(1.5, -2.0, 12e-3), RF1, RF2, RF_LO)["mixer_iip3_mv"]
+    strong = post.figures(mixer_record(1.5, -4.0, 12e-3), RF1, RF2, RF_LO)["mixer_iip3_mv"]
+    assert 20 * math.log10(weak / strong) == pytest.approx(3.01, abs=0.01)
+
+
+def test_mixer_post_fails_without_record(tmp_path, monkeypatch):
+    post = load_post("twotone_mixer_post")
+    (tmp_path / "twotone_tones.txt").write_text(f"{RF1} {RF2} {RF_LO}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 1
+    (tmp_path / "twotone_mixer.txt").write_text("time vout vif vgates\n0 1 2\n1e-11 1 2 x\n")
+    assert post.main() == 1
+
+
+def test_lna_post_known_cubic():
+    post = load_post("twotone_post")
+    emf = 3.5e-3
+    t = np.arange(0, 250e-9, 10e-12)
+    x = 4.0 * emf * (np.cos(2 * math.pi * RF1 * t) + np.cos(2 * math.pi * RF2 * t))
+    gates = {"time": t, "vgates": x - 3.0 * x**3}
+    result = post.lna_figures(gates, emf, RF1, RF2)
+    # the cubic at the gates, referred back through the gain of 4 to the EMF
+    expected = twotone.available_dbm(math.sqrt(4 / 3 * 1 / 3.0) / 4.0, OHMS)
+    assert result["lna_iip3_dbm"] == pytest.approx(expected, abs=0.01)
+    assert result["lna_gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.02)

@@ -16,24 +16,31 @@ LONG_CONFIG = "signoff/long/potash_front.toml"
 CONFIG      = "signoff/potash_front.toml"
 OUT         = "build/twotone"
 DOC         = "doc/twotone.rst"
-CORNER      = "tt"
+CORNERS     = ["tt", "ss_hot"]
+CHECK_AT    = "tt"
 
 MAIN_DBM    = -45
 CHECK_DBM   = -40
 SLOPE_BAND  = 1
+AGREEMENT   = 1
 
 # ============================================================================
 # Runs
 # ============================================================================
 
-RUNS = {
-    "transistor": ["signoff", "sim", LONG_CONFIG, "twotone", "--corner", CORNER, "-j", "1",
-                   "--at", f"tone_dbm={MAIN_DBM}", "--out", f"{OUT}/transistor"],
-    "check":      ["signoff", "sim", LONG_CONFIG, "twotone", "--corner", CORNER, "-j", "1",
-                   "--at", f"tone_dbm={CHECK_DBM}", "--out", f"{OUT}/check"],
-    "model":      ["signoff", "sim", CONFIG, "model", "--corner", CORNER, "-j", "1",
-                   "--out", f"{OUT}/model"],
-}
+def chain_run(corner, dbm, folder):
+    return ["signoff", "sim", LONG_CONFIG, "twotone", "--corner", corner, "-j", "1",
+            "--at", f"tone_dbm={dbm}", "--out", f"{OUT}/{folder}"]
+
+
+RUNS = {}
+for corner in CORNERS:
+    RUNS[f"chain_{corner}"] = chain_run(corner, MAIN_DBM, f"chain_{corner}")
+    RUNS[f"mixer_{corner}"] = ["signoff", "sim", LONG_CONFIG, "twotone_mixer", "--corner", corner,
+                               "-j", "1", "--out", f"{OUT}/mixer_{corner}"]
+    RUNS[f"model_{corner}"] = ["signoff", "sim", CONFIG, "model", "--corner", corner, "-j", "1",
+                               "--out", f"{OUT}/model_{corner}"]
+RUNS["check"] = chain_run(CHECK_AT, CHECK_DBM, "check")
 
 
 def simulate(name):
@@ -46,7 +53,8 @@ def simulate(name):
 def run(name):
     command = RUNS[name]
     bench = command[3]
-    run = simruns.sim(command, f"{OUT}/{name}.log", bench, CORNER)
+    corner = command[command.index("--corner") + 1]
+    run = simruns.sim(command, f"{OUT}/{name}.log", bench, corner)
     figures = {key: float(value) for _, pairs in run["summary"] for key, value in pairs}
     return {"failed": run["failed"], "figures": figures, "netlist": run["netlist"]}
 
@@ -67,7 +75,7 @@ def figure(result, name):
 
 def tones():
     """EMF, f1, f2 and LO frequency that the main run's deck wrote."""
-    for path in glob.glob(f"{OUT}/transistor/spec/twotone/*/twotone_tones.txt"):
+    for path in glob.glob(f"{OUT}/chain_{CHECK_AT}/spec/twotone/*/twotone_tones.txt"):
         try:
             with open(path) as stream:
                 return [float(word) for word in stream.read().split()]
@@ -77,7 +85,7 @@ def tones():
 
 
 def core_netlist(results):
-    line = results["transistor"]["netlist"] or results["check"]["netlist"]
+    line = results[f"chain_{CHECK_AT}"]["netlist"] or results["check"]["netlist"]
     if not line:
         return "a netlist that no run named"
     return "schematic" if simruns.core_is_schematic(line) else "extraction"
@@ -94,24 +102,45 @@ def number(value, unit, reason):
     return reason if value is None else f"{value:.2f} {unit}"
 
 
+def difference(model_value, transistor_value, unit):
+    """Model over transistors in dB, for dBm figures or for amplitudes."""
+    if model_value is None or transistor_value is None:
+        return None
+    if unit == "dBm":
+        return model_value - transistor_value
+    return 20 * math.log10(model_value / transistor_value)
+
+
+COMPARED = [
+    ("Chain IIP3", "chain", "iip3_dbm", "model", "iip3_dbm", "dBm"),
+    ("LNA IIP3, RFIN to the gates", "chain", "lna_iip3_dbm", "model", "lna_iip3_dbm", "dBm"),
+    ("Mixer IIP3 at the gates", "mixer", "mixer_iip3_mv", "model", "mixer_iip3_mv", "mV"),
+]
+
+
 def intercept_rows(results):
-    transistor, model = results["transistor"], results["model"]
-    low, low_reason = figure(transistor, "iip3_low_dbm")
-    high, high_reason = figure(transistor, "iip3_high_dbm")
-    worst, worst_reason = figure(transistor, "iip3_dbm")
-    predicted, model_reason = figure(model, "iip3_dbm")
-    missing = [name for name, value in (("transistor", worst), ("model", predicted)) if value is None]
-    if missing:
-        difference = f"not available, because the {' and the '.join(missing)} run failed"
-    else:
-        difference = f"{predicted - worst:+.2f} dB"
-    return [
-        ["Transistor IIP3, 2f1 - f2 side", number(low, "dBm", low_reason)],
-        ["Transistor IIP3, 2f2 - f1 side", number(high, "dBm", high_reason)],
-        ["Transistor IIP3, lower side", number(worst, "dBm", worst_reason)],
-        ["Model IIP3", number(predicted, "dBm", model_reason)],
-        ["Model minus transistor", difference],
-    ]
+    """Rows of the stage table and the model's misses beyond the agreement."""
+    rows, misses = [], []
+    for label, run, name, model_run, model_name, unit in COMPARED:
+        cells_transistor, cells_model, cells_difference = [], [], []
+        for corner in CORNERS:
+            value, reason = figure(results[f"{run}_{corner}"], name)
+            predicted, model_reason = figure(results[f"{model_run}_{corner}"], model_name)
+            cells_transistor.append(number(value, unit, reason))
+            cells_model.append(number(predicted, unit, model_reason))
+            gap = difference(predicted, value, unit)
+            cells_difference.append("not available, a run failed" if gap is None else f"{gap:+.2f} dB")
+            if label == "Chain IIP3" and (gap is None or abs(gap) > AGREEMENT):
+                misses.append(corner)
+        rows.append([f"{label}, transistors", *cells_transistor])
+        rows.append([f"{label}, model", *cells_model])
+        rows.append([f"{label}, model minus transistors", *cells_difference])
+    static = []
+    for corner in CORNERS:
+        value, reason = figure(results[f"model_{corner}"], "mixer_static_iip3_mv")
+        static.append(number(value, "mV", reason))
+    rows.append(["Mixer IIP3 from the static transfer, for comparison", *static])
+    return rows, misses
 
 
 LEVELS = [("Fundamental f1", "fund1_dbv", "dBV"),
@@ -123,7 +152,7 @@ LEVELS = [("Fundamental f1", "fund1_dbv", "dBV"),
 
 def level_check(results):
     """Rows of the level table and the sentence that judges the slope."""
-    main, check = results["transistor"], results["check"]
+    main, check = results[f"chain_{CHECK_AT}"], results["check"]
     rows, moved = [], []
     sign = 1 if MAIN_DBM > CHECK_DBM else -1
     for label, name, unit in LEVELS:
@@ -172,6 +201,13 @@ def write(results, commit):
         setup = ("Two tones of equal EMF drive RFIN through the 50 ohm source with the LO running "
                  "(benches/twotone.sp). The main run left no record of its tones.")
     rows, sentence, _ = level_check(results)
+    stages, misses = intercept_rows(results)
+    if misses:
+        verdict = (f"The model's chain IIP3 is not within {AGREEMENT}\xa0dB of the transistors at "
+                   f"{' and '.join(misses)}.")
+    else:
+        verdict = (f"The model's chain IIP3 is within {AGREEMENT}\xa0dB of the transistors at "
+                   f"{' and '.join(CORNERS)}.")
 
     text = [
         ".. ---------------------------------------------------------------------------",
@@ -186,10 +222,15 @@ def write(results, commit):
         *wrap(setup),
         "",
         *wrap("The IIP3 of each side is referred to the available power of one tone at the port, "
-              "and the lower side is the IIP3 of the chain. These figures come from "
-              f"``make\xa0twotone`` on commit {commit}, at the typical corner, with pf_core "
-              f"simulated as its {core_netlist(results)}. The commands below were run from the "
-              "project root."),
+              "and the lower side is the IIP3 of the chain. The same run gives the LNA alone from "
+              "the tones and products at the mixer gates. The running mixer alone is driven by two "
+              "tone currents into the LNA's drain node, so the gates see the tank and the balun "
+              "as their source while RFIN rests on 50\xa0ohm (benches/twotone_mixer.sp). Its IIP3 "
+              "is the differential peak amplitude at the gates."),
+        "",
+        *wrap(f"These figures come from ``make\xa0twotone`` on commit {commit}, at "
+              f"{' and '.join(CORNERS)}, with the analog blocks simulated as their "
+              f"{core_netlist(results)}. The commands below were run from the project root."),
         "",
         "::",
         "",
@@ -198,18 +239,23 @@ def write(results, commit):
         "2. Intercept",
         "============",
         "",
-        *wrap(f"The table below compares the transistor run at {MAIN_DBM}\xa0dBm a tone with the "
-              "IIP3 that the model bench prints."),
+        *wrap(f"The table below compares the transistor runs at {MAIN_DBM}\xa0dBm a tone with "
+              "the figures that the model bench prints for the chain and for each stage. The "
+              "model takes the mixer's third-order term from a two-tone run of the running mixer "
+              "and the LNA's from M1's static transfer. The mixer's static figure is listed "
+              "beside them."),
         "",
-        *table([40, 60], ["Quantity", "Value"], intercept_rows(results)),
+        *table([40, 30, 30], ["Quantity", *CORNERS], stages),
+        "",
+        *wrap(verdict),
         "",
         "3. Level check",
         "==============",
         "",
         *wrap(f"A third-order product grows by 3\xa0dB for each dB of input, so the run at "
-              f"{MAIN_DBM}\xa0dBm is repeated at {CHECK_DBM}\xa0dBm. The table below gives the "
-              "output levels of both runs in dB of the peak differential voltage, and the "
-              "change from the lower level to the higher."),
+              f"{MAIN_DBM}\xa0dBm is repeated at {CHECK_DBM}\xa0dBm at {CHECK_AT}. The table "
+              "below gives the output levels of both runs in dB of the peak differential voltage, "
+              "and the change from the lower level to the higher."),
         "",
         *table([34, 22, 22, 22], ["Quantity", f"{MAIN_DBM} dBm", f"{CHECK_DBM} dBm", "Change"], rows),
         "",
@@ -229,19 +275,23 @@ def main():
     commit = simruns.commit_name()
     os.makedirs(OUT, exist_ok=True)
 
-    # Two runs at a time, each held to one core with -j 1.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Four runs at a time, each held to one core with -j 1.
+    with ThreadPoolExecutor(max_workers=4) as pool:
         results = dict(zip(RUNS, pool.map(simulate, RUNS)))
 
     write(results, commit)
     _, _, held = level_check(results)
+    _, misses = intercept_rows(results)
     failed = [name for name, result in results.items() if result["failed"]]
     for name in failed:
         print(f"twotone: {name} run failed: {results[name]['failed']}", file=sys.stderr)
     if not held:
         print("twotone: the level check did not hold", file=sys.stderr)
+    for corner in misses:
+        print(f"twotone: the model is not within {AGREEMENT} dB of the transistors at {corner}",
+              file=sys.stderr)
     print(f"twotone: {len(RUNS) - len(failed)} of {len(RUNS)} runs done, table in {DOC}")
-    return 1 if failed or not held else 0
+    return 1 if failed or not held or misses else 0
 
 
 if __name__ == "__main__":
