@@ -43,7 +43,9 @@ Cwswp   swp  0  20f
 Cwswn   swn  0  20f
 
 .options method=gear reltol=1e-4
-.tran 0.5p 40n
+* a 2 ps step moved the edges by 0.2 ps and the current by 0.1 % against 0.5 ps,
+* at a third of the CPU
+.tran 2p 40n
 
 * ----------------------------------------------------------------------------
 * Measurements

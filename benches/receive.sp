@@ -20,6 +20,12 @@
 * 2 mV EMF is -50 dBm available from 50 ohm
 .param tone     = 2m
 
+* RDY rises pd_to_ref_ns + 250 ns after PD, and the gain and power windows
+* (the last IF period) must start after it, so the run stops 112 ns later:
+* 410 ns after PD at the latest phase. The post refuses a record that ends
+* sooner.
+.csparam tstop  = {tpd+pd_to_ref_ns*1n+362n}
+
 * ============================================================================
 * Front end from power-down
 * ============================================================================
@@ -57,10 +63,7 @@ save @vlna[i] @vmx[i] @vlo[i] @vbb[i] @va[i] ifp ifn rdy pd
 * ran slower in a 40 ns test. Set it back to the usual 7.
 set xtrtol=7
 
-* RDY rises 300 ns after PD at the latest, and the gain and power windows
-* (the last IF period) must start after it, so the run stops 410 ns after
-* PD. The post refuses a record that ends sooner.
-tran 10p 420n
+tran 10p $&tstop
 rusage time tranpoints traniter
 linearize
 let i_lna = -@vlna[i]
