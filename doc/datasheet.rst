@@ -30,19 +30,20 @@ gated reference enables the bias, releases the clamp and then raises RDY.
                 |          Ls       VDDLNA          CT bias --+   switch quad -- LO buffer -- LOP, LON
    REF -- OR2(PD) -- pf_seq -- bias_en, pre, clamp, RDY              pf_bias -- every block
 
-The cells are listed below. pf_core is drawn, and every bench simulates its
-extraction. The other blocks are simulated as schematics with estimated wire
-capacitance.
+The cells are listed below. The four analog leaf cells are drawn, and every
+bench simulates their extractions. The wires between them carry estimated
+capacitance in the level pf_analog until a drawn top joins the blocks.
 
 ====================  ===============================================================
 Cell                  Content
 ====================  ===============================================================
 pf_core               LNA M1 and M2, DC block, gate bias mirror, 30 kohm gate resistor
                       and precharge switch, tank de-Q resistor, transconductors, switch
-                      quad, loads, IF capacitors and gain trim (drawn)
+                      quad, loads, IF capacitors and gain trim
 pf_lobuf              Two inverter chains, each opened by a NOR with PD
 pf_bbsf               NMOS followers, sinks, PMOS drain switches and output clamps
-pf_bias               Beta-multiplier with start-up, power-down switches and mirrors
+pf_bias               Beta-multiplier with start-up, power-down switches and mirrors,
+                      and a second mirror for the LNA bias
 pf_coils              Lumped gate coil (10 nH, Q 10), degeneration coil and balun
                       (Q 8, k 0.7), outside the drawn core
 pf_seq                Wake-up sequencer in SystemVerilog
@@ -93,8 +94,8 @@ ff_cold  ff       1.26 V  -20 C       bcs
 
 The rows of the specification are listed below. The tt column gives both
 REF phases where a row runs at both. The source column says whether a figure
-comes from the model, from transistors with pf_core extracted, or from a
-block schematic.
+comes from the model or from transistors, and which blocks were simulated as
+their extractions.
 
 .. generated: specification
 
@@ -132,8 +133,10 @@ seq_route         at most 0                 0                 0           tt    
 ---------------
 
 The design's own rows hold the headroom, calibration, start-up, mismatch and
-power-up cases of the plan review (doc/design_review.rst). The last row is
-judged in signoff/pf_core.toml on the drawn core alone.
+power-up cases of the plan review (doc/design_review.rst), and the LNA
+current of the power budget. The last four rows are judged in each drawn
+block's own configuration (signoff/pf_core.toml, pf_lobuf.toml, pf_bbsf.toml
+and pf_bias.toml) on that block alone.
 
 .. generated: own
 
@@ -199,9 +202,14 @@ corner that signoff gives:
   scikit-rf, with the mixer inside), its noise from .noise, and its IIP3 from
   the odd-order terms of M1's drain current, referred to the port through the
   gate-source voltage gain of the match,
-* the mixer's conversion gain from a 45 ns run at 2.48 GHz (40 MHz IF),
-  carried to 10 MHz by the IF node's impedance, and its IIP3 from the
-  transconductors' odd-order terms about the centre-tap bias,
+* the mixer's conversion gain and IIP3 from a 45 ns run of the running mixer
+  alone, driven by two tone currents at 2.52 and 2.56 GHz into the LNA's
+  drain node, so that the gates see the tank and the balun as their source.
+  Each IF tone is referred to its IF current through the IF node's
+  impedance. The IIP3 is the side whose product falls at 40 MHz. The
+  transconductors' static odd-order terms are printed for comparison,
+  because the running mixer's products stand about 3 dB above them
+  (doc/failures.rst, section 7.5),
 * the followers' gain from an AC run and their compression from a DC sweep,
 * the LO at the gates and at the IF nodes from the mixer run, carried to the
   outputs by the followers' gain at 2.44 GHz and back to RFIN by the LNA's
@@ -293,9 +301,8 @@ rises at s, 50 to 100 ns after PD falls. The sequence is given below.
 Time        Event
 ==========  ==================================================
 s           bias_en rises, LNA gate precharge starts
-s + 100 ns  precharge ends
-s + 150 ns  clamp released
-s + 350 ns  RDY rises
+s + 100 ns  precharge ends, clamp released
+s + 200 ns  RDY rises
 ==========  ==================================================
 
 The wake-up at tt is plotted below (receive bench, PD 2 ns before a REF
@@ -341,28 +348,39 @@ every sample (row bias_startup_mismatch), and the baseband offset sigma before
 trim is row bb_offset_sigma. Every finger of the extracted core draws its own
 mismatch.
 
-9. Drawn core
-=============
+9. Drawn blocks
+===============
 
-pf_core is drawn by layout/pf_core.py, one klayout.db script that places the
-kit's PCells one at a time and joins them with straight wires, and checked in
-signoff/pf_core.toml by the kit's DRC deck, LVS and a capacitance extraction.
-The switch quad is one common-centroid ABBA row, each transconductor is split
-into two halves mirrored about the mixer's axis, and the LO enters from the
-edge opposite the LNA with equal runs to each half of the quad. The area
-below is signoff's figure from the CI run of 8530513, and the wiring
-capacitance and device counts were read from the extraction of 473ca61, whose
-layout script is unchanged since.
+Each analog leaf cell is drawn by one klayout.db script in layout/, which
+places the kit's PCells one at a time and joins them with straight wires
+through the helpers of layout/draw.py. Each is checked in its own
+configuration by the kit's DRC deck, LVS and a capacitance extraction, and
+judged there on one row of its own.
 
-=====================================  ========================================
-Figure                                 Value
-=====================================  ========================================
-Area                                   22,027 um2 (198.4 um by 110.8 um)
-Wiring capacitance, extracted          394.6 fF
-Extracted devices                      47 nmos fingers, 6 pmos, 9 rppd, 7 cap_cmim
-=====================================  ========================================
+In pf_core the switch quad is one common-centroid ABBA row, each
+transconductor is split into two halves mirrored about the mixer's axis,
+and the LO enters from the edge opposite the LNA with equal runs to each
+half of the quad. The LNA bias diode is one of M1's fingers inside M1's tap
+ring. In pf_lobuf the two chains are mirrored about one axis, with equal
+wires from each driver to its output. In pf_bbsf the sinks of the two sides
+stand in one interdigitated row with the mirror diode in the middle, and the
+followers in an ABBA row above them. In pf_bias the beta-multiplier's K
+devices flank its unit device, and the PMOS mirrors on PG stand in one
+common-centroid row with dummies at the ends.
+
+The areas and the extracted wiring capacitance are listed below.
+
+.. generated: drawn
+
+.. end generated
 
 .. image:: pf_core_layout.png
+
+.. image:: pf_lobuf_layout.png
+
+.. image:: pf_bbsf_layout.png
+
+.. image:: pf_bias_layout.png
 
 10. Planted faults
 ==================
@@ -376,7 +394,8 @@ Fault               Slip                                          Caught by
 lo_gates_swapped    two LO gate wires of the quad exchanged       LVS (pf_core.toml)
 deq_left_out        tank de-Q resistor left out of schematic      row iip3 (model)
                     and layout
-kick_cap_to_ground  start-up kick capacitor tied to VSS           row bias_startup
+kick_cap_to_ground  start-up kick capacitor tied to VSS, in         row bias_startup
+                    schematic and layout
 rdy_early           RDY one reference period early                row seq_bench
 ==================  ============================================  ==================
 
@@ -395,9 +414,11 @@ their flip-flops leak and power up as transistors.
 
 The receive bench is two ngspice runs at each corner and REF phase, driven by
 benches/receive.sh. The wake-up run holds pf_top from power-down (PD falls at
-10 ns) and ends 660 ns after PD, two IF periods after the latest RDY. The
-settled reference is a 220 ns run of pf_analog alone, enabled with the LO
-running, whose last two 100 ns windows give the finals. The script restarts a
+10 ns) and ends 410 ns after PD, one IF period after the latest RDY. The
+conversion gain is the 10 MHz component over that last IF period, which
+holds whole periods of the LO, the RF tone and their sum. The settled
+reference is a 220 ns run of pf_analog alone, enabled with the LO running,
+whose last two 100 ns windows give the finals. The script restarts a
 run that uses no CPU over three polls 20 s apart (three tries at most),
 because the Icarus shim can deadlock on its first step.
 

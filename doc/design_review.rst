@@ -126,10 +126,11 @@ fix and what covers it in this project.
      - serious
      - Finals come from a reference copy in the same run and corner that
        starts at the settled operating point with the LO running. The DC
-       block is 2 pF and the LNA bias diode carries 100 uA, so the
+       block is 2 pF and the LNA bias diode carries 600 uA, so the
        precharge leaves no slow tail.
      - receive bench, rows wake_settle and wake_lna_current, and
-       tests/test_receive_post.py, which replays the case and reads 588 ns
+       tests/test_receive_post.py, which replays the case with a 150 ns
+       tail that fits the shorter record and reads 393 ns
 
 2. Review before the core was drawn
 ===================================
@@ -195,3 +196,56 @@ gives the five findings and what covers each in this project.
      - casc, gate, srcp and srcn are labelled in the top cell. The layout
        fault is aimed at LVS and remakes the GDS.
      - [[fault]] lo_gates_swapped in signoff/pf_core.toml
+
+3. Review of the built specification
+====================================
+
+The built circuit was reviewed again by reading its netlists, benches,
+waveforms and datasheet, by a clean-clone CI run and by runs of its own
+benches with other stimuli. Three of the findings concern the front end and
+are listed below. The other five concern the PLL that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - The model's cascade IIP3 was -14.46 dBm at tt where the two-tone
+       transistor run read -17.68 dBm, 3.2 dB optimistic on a row that is
+       judged on the model. Its stage figures came from static DC sweeps.
+     - serious
+     - Two-tone runs of each stage alone located the error in the running
+       mixer, whose products stand 3 dB above its static transfer and
+       10 dB above its single-tone compression. The model now takes the
+       mixer's third-order term from a short two-tone run of the running
+       mixer (doc/failures.rst, section 7.5). The LNA keeps M1's static
+       term, about 2 dB optimistic, which moves the cascade by about
+       0.1 dB.
+     - ``make twotone`` at tt and ss_hot (doc/twotone.rst), the model
+       within 1 dB of the transistors at both
+   * - DR20
+     - The LNA drew 4.8 mA at tt against its 3.0 mA budget, because the
+       6.6 um mirror diode did not share M1's 40 um finger geometry.
+     - serious
+     - The diode is one of M1's fingers, so the ratio is set by finger
+       count, fed with about 600 uA from a second bias mirror on NG that
+       keeps PG's load and start-up time unchanged.
+     - row lna_current at tt (2.7 to 3.3 mA), the LNA current printed by
+       the lna bench at every corner, row active_power
+   * - DR25
+     - The receive record cuts save about 20 CPU minutes, which three new
+       extractions may eat, in a CI run that already took 143 to 161 CPU
+       minutes.
+     - serious
+     - RDY at s + 200 ns instead of s + 350 ns and one IF period for the
+       gain, so the wake-up record ends at 420 ns instead of 670 ns.
+       Few wide fingers in the three new blocks. Each configuration's CPU
+       time is written down from one clean-clone run.
+     - CPU time of each configuration in the README, and the ci_cpu line
+       of signoff/pending while the budget is not met
+

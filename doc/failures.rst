@@ -13,7 +13,9 @@ and 620c6ff. Those in sections 3 and 4 come from the block benches
 bias_start, lobuf and bbsf in scratch configurations that list only their own
 cell, some of them at ff with 85 C. Sections 1.4 to 1.7, 3.5 and 6.3 come
 from runs on the working tree after commit 85d1edf, on the finger-split
-schematic and then on the extracted core, as each entry says.
+schematic and then on the extracted core, as each entry says. Sections 1.9,
+3.6 to 3.9, 4.4 to 4.6, 7.5 and 8 come from `signoff sim` runs on the working
+tree between commits 9b58cc1 and 1d07d9f, each on the netlist it names.
 
 1. LNA and mixer core
 =====================
@@ -98,7 +100,18 @@ final_lna), against 3.0 mA in the power budget. The 1:30 mirror's diode is
 one finger of 6.6 um, and narrow and wide fingers differ in threshold, so the
 ratio follows M1's finger width. Every row holds with the higher current, and
 active power at tt is 9.03 mW against 12 mW (CI run of commit 473ca61). The
-mirror is left as it is, and the deviation is listed in the datasheet.
+mirror was first left as it was. Section 1.9 gives the fix.
+
+1.9 LNA mirror with M1's finger geometry
+----------------------------------------
+The diode is now one 40 um finger of M1's geometry, so the ratio is five by
+finger count and needs about 600 uA. Taken from PG as 30 more PMOS units,
+that current would have tripled PG's gate load and slowed the start-up past
+its 100 ns row. It comes from a second mirror on NG instead (XMLN, XMLD,
+XMLNA in pf_bias). Both mirrors read about 8 % high against their diodes, so
+the first cut of 5 x 6 units gave 3.29 mA at tt, and 4 x 7 units give
+3.13 mA (lna bench, i_lna_ma). The LNA current follows the constant-gm
+reference with the corner, 2.0 mA at ss_cold and 3.7 mA at ff_cold.
 
 2. Coils
 ========
@@ -153,6 +166,41 @@ mismatch and no start-up fault. Each copy now has its own operating point,
 from the ramp sources' dc values with .nodeset at the running state, and the
 30 samples read 0.99965 to 0.99984.
 
+3.6 Output overshoot hidden by the probe
+----------------------------------------
+To start faster, the kick device was widened, and it sank PG into VSS. It
+pulled PG below its final value before NG followed, so IB_BB overshot by up
+to 40 % at ff_cold while XM2's current, the bench's old probe, showed under
+0.1 %. The kick now runs from PG into NG through the switch XMKSW, and the
+bench reads the reference at the IB_BB port.
+
+3.7 Kick capacitor size
+-----------------------
+XCKICK sets when the kick ends. At 4.5 um a side the outputs overshot 3.3 %
+at ff_cold, and at 5 um 11 %. It was cut to 3 um, which held with 4 fF more
+on START and 20 fF more on PG and NG. With the PG units as single 4/0.5 um
+fingers, the reference settles in 17 to 32 ns after bias_en at the four
+corners on the extraction, against 42 to 79 ns before.
+
+3.8 Device probes lost in the extraction
+----------------------------------------
+The extraction renames every device (X0, X1 and so on) and lowers the case of
+inner nets, so the bias bench's probes of XM2, XMKICK and XMPULLUP by name
+gave no value, and the run failed. The bench now reads a third of the IB_BB
+port current for the reference, and copies of XMKICK and XMPULLUP in the
+bench, held at the labelled nets PG, START and KICK, for the start-up
+branch. Both read the same on the schematic and the extraction, to four
+digits for the reference and 0.0002 % of it for the branch.
+
+3.9 First bias layout
+---------------------
+The first drawing failed DRC with Metal2, Metal3 and Via2 spacing where
+risers met, and LVS because the kick capacitor's bottom plate was reached
+from Metal3 rather than through a full stack to Metal5. The PMOS output row
+also lay more than 20 um from a well tap (LU.a). The script now stops when
+two risers would clash, the PMOS drop on Metal4, the plate has its full
+stack, and a second ntap1 serves the row.
+
 4. LO buffer and followers
 ==========================
 
@@ -176,6 +224,31 @@ The follower sinks carry 0.50 mA at ss_cold and 0.71 mA at ff and 85 C
 against 0.60 mA. The mirror diode sits at a higher VDS than the sinks, and
 DIBL turns the difference into a ratio error. There is no headroom for a
 cascode, and gain and common mode hold at every corner, so it stays.
+
+4.4 Sink ratio error grows with finger width
+-------------------------------------------
+Redrawn with one diode finger to five sink fingers of the same size, and
+60 uA into the diode, the sinks carry about 9 % more than five times their
+input at tt, 0.657 mA for both sides against 0.6 mA. The diode's drain sits
+near 0.31 V against the outputs' 0.39 V, and the error grows with the finger
+width: 16 % with 60 um fingers, while VDSAT falls only from 127 to 121 mV.
+Fingers of 30 um were kept as the compromise, because there is no headroom
+for a cascode. This extends section 4.3.
+
+4.5 Sink VDSAT probe lost in the extraction
+-------------------------------------------
+The bbsf bench read the sinks' VDSAT by device name, which the extraction
+renames, so the measure failed and voided the run with its gain row. The
+bench now holds a copy of one sink finger at the sinks' gate and drain
+voltages, and reads the same figure on both netlists (127.11 mV at tt,
+143.46 mV at ss_hot).
+
+4.6 Driver NMOS as one finger
+-----------------------------
+Drawn as one 10 um finger, the LO driver's NMOS kept its whole drain as an
+outer diffusion, 3.4 um2 against 1.9 um2. On the schematic this slowed the
+SWP rise by 2 ps and added 3 % current at tt. Two 5 um fingers share the
+drain and give the original edges back.
 
 5. Sequencer and co-simulation
 ==============================
@@ -327,4 +400,43 @@ the cascade is already the larger of the two ways to add them. The cause was
 not found. The model's static terms leave out the reactive and switching
 nonlinearities of the running mixer, which are the likely place to look. The
 transistors meet the iip3 row at tt with 2.3 dB to spare, and were not run at
-the other corners.
+the other corners. Section 7.5 gives the cause and the fix.
+
+7.5 Running mixer against its static transfer
+---------------------------------------------
+With the LNA at 3.1 mA, the chain's two-tone run at tt read -15.89 dBm and
+the model -13.21 dBm. The same run read at the mixer gates gave the LNA alone
+-1.66 and -2.13 dBm on its two sides, against the model's -0.08 dBm. The
+running mixer alone, driven by two tone currents into the LNA's drain node,
+gave 470 and 483 mV at the gates, against 699 mV from the static transfer
+with one LO phase on. The mixer sets about 95 % of the cascade, so it held
+the error. Its products rose against the tones by 18.8 dB for 9.5 dB of
+input, where a cubic term gives 19.1 dB, and read the same with tones 20 MHz
+apart as 5 MHz apart, so the beat frequency does not matter. Its single-tone compression, though, was
+only 0.04 % at 48 mV and 0.5 % at 96 mV at the gates, where a memoryless
+cubic with the same products compresses by 1 % and 4 %. A static sweep or a
+stepped-level run therefore cannot give the intercept. The model bench's
+mixer run now drives two tones at LO + 80 and LO + 120 MHz into the drain
+node and takes the low side, whose product falls at 40 MHz. Referred to the
+IF currents, that run gives 498 mV at tt, and the model's cascade -15.98 dBm
+against the transistors' -15.89 dBm. The high side, whose product lies at
+160 MHz far down the IF node's roll-off, reads 446 mV and is printed for
+comparison only. The LNA keeps M1's static term, which is about 2 dB
+optimistic, because the LNA sets about 5 % of the cascade.
+
+8. Layout
+=========
+
+8.1 pSD space between PMOS
+--------------------------
+Each pmos PCell draws its own pSD 0.18 um past its Activ, so PMOS placed 0.4
+to 0.45 um apart in the LO buffer left pSD gaps of 0.07 to 0.24 um against
+the 0.31 um of rule pSD.b (six errors). One pSD rectangle now covers the
+whole PMOS row, so the implants merge.
+
+8.2 Metal2 notch at short drain joins
+-------------------------------------
+A 0.38 um drain landing joined by a 0.3 um wire to a via landing 0.16 um
+away left a 0.04 um step on each side, which the deck reads as a notch under
+rule M2.b (eight errors). Those short joins are now 0.38 um wide, like the
+landings.

@@ -19,20 +19,22 @@ from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc/datasheet.rst"
-CONFIGS   = {"potash_front": "signoff/potash_front.toml", "pf_core": "signoff/pf_core.toml"}
+BLOCKS    = ["pf_core", "pf_lobuf", "pf_bbsf", "pf_bias"]
+CONFIGS   = {"potash_front": "signoff/potash_front.toml",
+             **{block: f"signoff/{block}.toml" for block in BLOCKS}}
 
 # how each bench's figures are made
 SOURCE = {
-    "receive":    "transistors, pf_core extracted",
-    "lna":        "transistors, pf_core extracted",
-    "pdcurrent":  "transistors, pf_core extracted",
-    "powerup":    "transistors, pf_core extracted",
-    "offset":     "transistors, pf_core extracted",
-    "model":      "model, blocks with pf_core extracted",
+    "receive":    "transistors, blocks extracted",
+    "lna":        "transistors, blocks extracted",
+    "pdcurrent":  "transistors, blocks extracted",
+    "powerup":    "transistors, blocks extracted",
+    "offset":     "transistors, blocks extracted",
+    "model":      "model, blocks extracted",
     "coils":      "lumped coil models",
-    "bias_start": "schematic",
-    "lobuf":      "schematic",
-    "bbsf":       "schematic",
+    "bias_start": "transistors, pf_bias extracted",
+    "lobuf":      "transistors, pf_lobuf extracted",
+    "bbsf":       "transistors, pf_bbsf extracted",
     "core":       "transistors, pf_core extracted",
     "seq_sim":    "RTL in Icarus",
     "seq_flow":   "stock OpenROAD flow",
@@ -41,11 +43,12 @@ SOURCE = {
 STAGE_FIGURES = [
     ("lna_gain_db",   "LNA voltage gain, port EMF to mixer gates", "dB"),
     ("lna_nf_db",     "LNA noise figure", "dB"),
-    ("lna_iip3_dbm",  "LNA IIP3, from M1's odd-order terms", "dBm"),
+    ("lna_iip3_dbm",  "LNA IIP3, from M1's static odd-order terms", "dBm"),
     ("lna_s11_db",    "S11 at 2.45 GHz", "dB"),
     ("mixer_cg_db",   "Mixer conversion gain, gates to IF nodes", "dB"),
     ("mixer_nf_db",   "Mixer and followers, noise figure at the gates", "dB"),
-    ("mixer_iip3_mv", "Mixer IIP3 at the gates, differential peak", "mV"),
+    ("mixer_iip3_mv", "Mixer IIP3 at the gates, two-tone run, differential peak", "mV"),
+    ("mixer_static_iip3_mv", "Mixer IIP3 from the static transfer, for comparison", "mV"),
     ("bb_gain_db",    "Follower gain at 10 MHz, loaded", "dB"),
     ("bb_iip3_mv",    "Follower IIP3, differential peak", "mV"),
     ("bb_p1db_mv",    "Follower 1 dB compression, differential peak", "mV"),
@@ -183,20 +186,40 @@ def row_lines(rows, values, status):
     return lines, unmet
 
 
+def drawn(reports):
+    """Area and extracted wiring of each drawn block, and the sum."""
+    lines, total = [], 0.0
+    for block in BLOCKS:
+        figures = reports[block].get("figures", {})
+        area, wiring = figures.get(f"{block}.area_um2"), figures.get(f"{block}.wiring_fF")
+        if area is None or wiring is None:
+            fail(f"the {block} run gave no area or wiring")
+        total += area
+        lines.append([block, f"{area:,.0f} um2", f"{wiring:.1f} fF"])
+    lines.append(["Drawn blocks in all", f"{total:,.0f} um2", ""])
+    return lines
+
+
 def blocks(run_name):
     front = load_config(CONFIGS["potash_front"])
-    core = load_config(CONFIGS["pf_core"])
     locked = load_config("signoff/potash_front.limits.toml")["rows"]
     locked_names = {row["name"] for row in locked}
     own = [row for row in front["rows"] if row["name"] not in locked_names]
 
     _, front_values, front_status = load_run("potash_front")
-    _, core_values, core_status = load_run("pf_core")
 
     header = ["Row", "Limit", "tt", "Worst", "Worst at", "Source"]
     spec_lines, spec_unmet = row_lines(locked, front_values, front_status)
     own_lines, own_unmet = row_lines(own, front_values, front_status)
-    core_lines, core_unmet = row_lines(core["rows"], core_values, core_status)
+
+    # each drawn block's own configuration and row
+    reports, block_lines, block_unmet = {}, [], []
+    for block in BLOCKS:
+        report, values, status = load_run(block)
+        reports[block] = report
+        lines, unmet_rows = row_lines(load_config(CONFIGS[block])["rows"], values, status)
+        block_lines += lines
+        block_unmet += unmet_rows
 
     figures = model_figures()
     stage_lines = []
@@ -205,14 +228,15 @@ def blocks(run_name):
             fail(f"the model run printed no {key}")
         stage_lines.append([about, f"{number(figures[key])} {unit}"])
 
-    unmet = spec_unmet + own_unmet + core_unmet
+    unmet = spec_unmet + own_unmet + block_unmet
     unmet_lines = [f"* {name}: {text}" for name, text in unmet] or ["Every row is met."]
 
     note = f".. Written by tools/datasheet_tables.py from {run_name}."
     return {
         "specification": [note, ""] + table(header, spec_lines),
-        "own":           [note, ""] + table(header, own_lines + core_lines),
+        "own":           [note, ""] + table(header, own_lines + block_lines),
         "model":         [note, ""] + table(["Figure (tt)", "Value"], stage_lines),
+        "drawn":         [note, ""] + table(["Block", "Area", "Wiring capacitance"], drawn(reports)),
         "unmet":         [note, ""] + unmet_lines,
     }
 

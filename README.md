@@ -20,16 +20,17 @@ gated reference brings the blocks up and then raises RDY.
  REF -- OR2(PD) -- pf_seq -- bias_en, pre, clamp, RDY               pf_bias -- every block
 ```
 
-The cells are listed below. pf_core is drawn and every bench simulates its extraction. The other
-blocks are simulated as schematics with estimated wire capacitance.
+The cells are listed below. The four analog leaf cells are drawn, each by one klayout.db script in
+layout/ with the helpers of layout/draw.py, and every bench simulates their extractions. The wires
+between blocks carry estimated capacitance in pf_analog.
 
 | Cell | File | Content |
 |---|---|---|
 | pf_core | cells/pf_core.spice, layout/pf_core.py | LNA M1 and M2, DC block, gate bias mirror with 30 kohm rppd and precharge switch, tank de-Q rppd, transconductors, switch quad, loads, IF capacitors, gain trim |
-| pf_lobuf | cells/pf_lobuf.spice | Two inverter chains, each opened by a NOR with PD |
-| pf_bbsf | cells/pf_bbsf.spice | NMOS followers, sinks, PMOS drain switches and output clamps |
-| pf_bias | cells/pf_bias.spice | Beta-multiplier with start-up, power-down switches and output mirrors |
-| pf_coils | cells/pf_coils.spice | Lumped gate coil (10 nH), degeneration coil and balun, outside the drawn core |
+| pf_lobuf | cells/pf_lobuf.spice, layout/pf_lobuf.py | Two inverter chains, each opened by a NOR with PD |
+| pf_bbsf | cells/pf_bbsf.spice, layout/pf_bbsf.py | NMOS followers, sinks, PMOS drain switches and output clamps |
+| pf_bias | cells/pf_bias.spice, layout/pf_bias.py | Beta-multiplier with start-up, power-down switches and output mirrors |
+| pf_coils | cells/pf_coils.spice | Lumped gate coil (10 nH), degeneration coil and balun, outside the drawn blocks |
 | pf_analog, pf_top | cells/ | Levels: the analog blocks, then the reference OR2 and the sequencer |
 | pf_seq | rtl/pf_seq.sv | Wake-up sequencer, co-simulated by ngspice's d_cosim and synthesised to sg13g2 cells |
 
@@ -37,7 +38,8 @@ blocks are simulated as schematics with estimated wire capacitance.
 
 The datasheet, doc/datasheet.rst, gives the pins, every row of the specification with its limit,
 typical and worst figure and where each comes from, the model's stage figures, the gain trim, the
-wake-up timing, the crossing and mismatch results, the drawn core and every unmet row. The other
+wake-up timing, the crossing and mismatch results, the drawn blocks with their areas and every
+unmet row. The other
 documents are listed below.
 
 | Document | Content |
@@ -46,7 +48,7 @@ documents are listed below.
 | doc/design_review.rst | Plan review findings and what covers each |
 | doc/failures.rst | Design failures met, with their causes and fixes |
 | doc/crossings.rst | Block benches at the crossing corners (`make crossings`) |
-| doc/twotone.rst | Two-tone IIP3 on transistors at tt beside the model's (`make twotone`) |
+| doc/twotone.rst | Two-tone IIP3 of the chain and of each stage on transistors at tt and ss_hot, beside the model's (`make twotone`) |
 | doc/gain_trim.rst | Conversion gain of each gain-trim code at tt (`make gain_trim`) |
 
 ## 3. Use
@@ -57,10 +59,10 @@ Netgen, the IHP SG13G2 kit in $PDK_ROOT and `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make receive` | Installs the Python packages, builds the sequencer and the core's GDS, and runs the whole front end from power-down at the typical corner, printing its figures |
+| `make receive` | Installs the Python packages, builds the sequencer and the blocks' GDS, and runs the whole front end from power-down at the typical corner, printing its figures |
 | `make test` | The same set-up, the unit tests, and `signoff run` on each configuration in signoff/, with the time each took |
 | `make crossings` | The block benches at the crossing corners, outside CI, into doc/crossings.rst |
-| `make twotone` | The two-tone transistor run at tt beside the model's IIP3, into doc/twotone.rst |
+| `make twotone` | The two-tone transistor runs of the chain and of each stage at tt and ss_hot, beside the model's, into doc/twotone.rst |
 | `make gain_trim` | The conversion gain of each gain-trim code at tt, into doc/gain_trim.rst |
 | `make plots` | The model's curves for the datasheet, from a model run at tt |
 
