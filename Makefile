@@ -46,14 +46,12 @@ receive: deps all
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# each configuration whole, with the time it took
+# each configuration whole, with the wall and CPU time it took
 signoff: deps all
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
-	    start=$$(date +%s); \
-	    signoff run $$config; status=$$?; \
-	    echo "$$config: $$(( $$(date +%s) - start )) s"; \
-	    [ $$status -eq 0 ] || exit $$status; \
+	    /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" signoff run $$config \
+	        || exit $$?; \
 	done
 
 test: pytest signoff

@@ -15,6 +15,7 @@ ROOT   = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CONFIG = "signoff/crossings/potash_front.toml"
 OUT    = "build/crossings"
 DOC    = "doc/crossings.rst"
+WORKERS = int(os.environ.get("CROSSINGS_WORKERS", "2"))
 
 BLOCKS = [("pf_core",  "lna"),
           ("pf_lobuf", "lobuf"),
@@ -54,12 +55,16 @@ def judge(bench, corner):
 # Document
 # ============================================================================
 
-def core_netlist(results):
-    seen = set()
-    for (bench, _), result in results.items():
-        if bench == "lna" and result["netlist"]:
-            seen.add("schematic" if simruns.core_is_schematic(result["netlist"]) else "extraction")
-    return " and ".join(sorted(seen)) or "unknown, as no lna run said"
+def block_netlists(results):
+    """How the runs simulated the drawn blocks, from signoff's closing lines."""
+    schematic = set()
+    for result in results.values():
+        schematic |= simruns.schematic_blocks(result["netlist"]) & {block for block, _ in BLOCKS}
+    if not any(result["netlist"] for result in results.values()):
+        return "netlists that no run named"
+    if not schematic:
+        return "extractions"
+    return f"extractions, except {', '.join(sorted(schematic))} as schematic"
 
 
 def cell(lines):
@@ -81,8 +86,8 @@ def write(results, corners, commit):
             "The CI corners leave out some combinations of the supply, temperature, process "
             "and passive ranges of the specification. Each block's shortest bench is run once "
             f"at those crossings, from the configuration {CONFIG}. These figures come from "
-            f"``make\xa0crossings`` on commit {commit}, with pf_core simulated as its "
-            f"{core_netlist(results)}.", 76),
+            f"``make\xa0crossings`` on commit {commit}, with the analog blocks simulated as "
+            f"their {block_netlists(results)}.", 76),
         "",
         "The table below gives every figure that each bench printed at each",
         "crossing, and signoff's verdict on every row that it judged there.",
@@ -130,10 +135,10 @@ def main():
     commit = simruns.commit_name()
     os.makedirs(OUT, exist_ok=True)
 
-    # Two runs at a time, each held to one core with -j 1, because signoff
-    # otherwise spreads mismatch samples over every core of the machine.
+    # Each run is held to one core with -j 1, because signoff otherwise
+    # spreads mismatch samples over every core of the machine.
     jobs = [(bench, corner["name"]) for _, bench in BLOCKS for corner in corners]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(zip(jobs, pool.map(simulate, jobs)))
 
     write(results, corners, commit)

@@ -62,17 +62,12 @@ def gains(status, lines):
     return results
 
 
-def core_netlist(lines):
-    if simruns.core_is_schematic(simruns.netlist_line(lines)):
-        return "its schematic"
-    try:
-        with open(f"{OUT}/netlists/pf_core.spice") as stream:
-            head = stream.read(2000)
-    except OSError:
-        head = ""
-    if "extracted by Magic" in head:
-        return "its Magic extraction"
-    return "a netlist that the run did not name"
+def block_netlists(lines):
+    line = simruns.netlist_line(lines)
+    if not line:
+        return "netlists that the run did not name"
+    blocks = simruns.schematic_blocks(line) & {"pf_core", "pf_lobuf", "pf_bbsf", "pf_bias"}
+    return f"extractions, except {', '.join(sorted(blocks))} as schematic" if blocks else "extractions"
 
 
 # ============================================================================
@@ -110,12 +105,12 @@ def write(results, lines, commit):
             "the mixer IF nodes, and a branch is on while its bit is low.", 76),
         "",
         *textwrap.wrap(
-            f"Each code is simulated by benches/{BENCH}.sp at {CORNER} on transistors, with "
-            f"pf_core simulated as {core_netlist(lines)}. The analog blocks start at their "
+            f"Each code is simulated by benches/{BENCH}.sp at {CORNER} on transistors, with the "
+            f"analog blocks simulated as their {block_netlists(lines)}. They start at their "
             "enabled operating point, driven by a 2.45 GHz tone at -50 dBm available from "
             "50 ohm and a 2.44 GHz differential LO with 30 ps edges through 50 ohm. The "
             "output is loaded by 2 kohm differential and 1 pF a side. The conversion gain is "
-            "the 10 MHz component of the differential output over the last two IF periods, "
+            "the 10 MHz component of the differential output over the last IF period, "
             "relative to the 1 mV peak port voltage, as in the receive bench.", 76),
         "",
         *textwrap.wrap(f"These figures come from ``{command}`` on commit {commit}.", 76,

@@ -79,7 +79,7 @@ def netlist_line(lines):
     return next((line for line in lines if line.startswith("Not a sign-off.")), "")
 
 
-def core_is_schematic(line):
-    """Whether signoff's closing line names pf_core among the schematics."""
+def schematic_blocks(line):
+    """The cells that signoff's closing line names as simulated schematics."""
     plain = re.match(r"Not a sign-off\. Schematic of ([^;]*);", line)
-    return bool(plain and "pf_core" in plain.group(1).split(", "))
+    return set(plain.group(1).split(", ")) if plain else set()

@@ -88,7 +88,8 @@ def core_netlist(results):
     line = results[f"chain_{CHECK_AT}"]["netlist"] or results["check"]["netlist"]
     if not line:
         return "a netlist that no run named"
-    return "schematic" if simruns.core_is_schematic(line) else "extraction"
+    blocks = simruns.schematic_blocks(line) & {"pf_core", "pf_lobuf", "pf_bbsf", "pf_bias"}
+    return f"extractions, except {', '.join(sorted(blocks))} as schematic" if blocks else "extractions"
 
 
 def table(widths, header, rows):
