@@ -20,11 +20,11 @@
 * 2 mV EMF is -50 dBm available from 50 ohm
 .param tone     = 2m
 
-* RDY rises pd_to_ref_ns + 250 ns after PD, and the gain and power windows
+* RDY rises pd_to_ref_ns + 200 ns after PD, and the gain and power windows
 * (the last IF period) must start after it, so the run stops 112 ns later:
-* 410 ns after PD at the latest phase. The post refuses a record that ends
+* 360 ns after PD at the latest phase. The post refuses a record that ends
 * sooner.
-.csparam tstop  = {tpd+pd_to_ref_ns*1n+362n}
+.csparam tstop  = {tpd+pd_to_ref_ns*1n+312n}
 
 * ============================================================================
 * Front end from power-down

@@ -301,8 +301,9 @@ rises at s, 50 to 100 ns after PD falls. The sequence is given below.
 Time        Event
 ==========  ==================================================
 s           bias_en rises, LNA gate precharge starts
-s + 100 ns  precharge ends, clamp released
-s + 200 ns  RDY rises
+s + 50 ns   clamp released
+s + 100 ns  precharge ends
+s + 150 ns  RDY rises
 ==========  ==================================================
 
 The wake-up at tt is plotted below (receive bench, PD 2 ns before a REF
@@ -414,7 +415,7 @@ their flip-flops leak and power up as transistors.
 
 The receive bench is two ngspice runs at each corner and REF phase, driven by
 benches/receive.sh. The wake-up run holds pf_top from power-down (PD falls at
-10 ns) and ends 410 ns after PD, one IF period after the latest RDY. The
+10 ns) and ends 112 ns after its RDY, 360 ns after PD at the latest phase. The
 conversion gain is the 10 MHz component over that last IF period, which
 holds whole periods of the LO, the RF tone and their sum. The settled
 reference is a 220 ns run of pf_analog alone, enabled with the LO running,

@@ -242,8 +242,8 @@ are listed below. The other five concern the PLL that is not built yet.
        extractions may eat, in a CI run that already took 143 to 161 CPU
        minutes.
      - serious
-     - RDY at s + 200 ns instead of s + 350 ns and one IF period for the
-       gain, so the wake-up record ends at 420 ns instead of 670 ns.
+     - RDY at s + 150 ns instead of s + 350 ns and one IF period for the
+       gain, so the wake-up record ends at 370 ns instead of 670 ns.
        Few wide fingers in the three new blocks. Each configuration's CPU
        time is written down from one clean-clone run.
      - CPU time of each configuration in the README, and the ci_cpu line

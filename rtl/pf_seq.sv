@@ -17,8 +17,8 @@ module pf_seq (
 
     // Reference periods from s
     localparam logic [2:0] PRE_END   = 3'd2;
-    localparam logic [2:0] CLAMP_END = 3'd2;
-    localparam logic [2:0] RDY_AT    = 3'd4;
+    localparam logic [2:0] CLAMP_END = 3'd1;
+    localparam logic [2:0] RDY_AT    = 3'd3;
 
     logic [1:0] held;
     logic       enabled;

@@ -14,8 +14,8 @@ module pf_seq_tb;
     // Timeline in REF rising edges after PD falls
     localparam int  EDGE_S      = 2;
     localparam int  EDGE_PRE    = EDGE_S + 2;
-    localparam int  EDGE_CLAMP  = EDGE_S + 2;
-    localparam int  EDGE_RDY    = EDGE_S + 4;
+    localparam int  EDGE_CLAMP  = EDGE_S + 1;
+    localparam int  EDGE_RDY    = EDGE_S + 3;
 
     logic ref_clock = 1'b0;
     logic pd        = 1'bx;
@@ -149,12 +149,12 @@ module pf_seq_tb;
 
     always @(negedge clamp)
         if (timing_armed && pd === 1'b0)
-            expect_time("clamp fall from s", $realtime - bias_at, 100.0, 100.0);
+            expect_time("clamp fall from s", $realtime - bias_at, 50.0, 50.0);
 
     always @(posedge rdy)
         if (timing_armed && pd === 1'b0) begin
-            expect_time("rdy rise from s", $realtime - bias_at, 200.0, 200.0);
-            expect_time("rdy rise from PD", $realtime - pd_fall_at, 250.0, 300.0);
+            expect_time("rdy rise from s", $realtime - bias_at, 150.0, 150.0);
+            expect_time("rdy rise from PD", $realtime - pd_fall_at, 200.0, 250.0);
         end
 
     // ------------------------------------------------------------------------
@@ -201,8 +201,8 @@ module pf_seq_tb;
     // ------------------------------------------------------------------------
 
     real lead, s_from_fall;
-    real window_start [4];
-    real window_end   [4];
+    real window_start [5];
+    real window_end   [5];
 
     initial begin
         $timeformat(-9, 1, " ns", 12);
@@ -233,12 +233,12 @@ module pf_seq_tb;
             wake(random_real(0.1, 49.9), random_real(0.5, 440.0), random_real(0.3, 150.0));
 
         // PD rising in the middle of each phase of the wake
-        for (int phase = 0; phase < 4; phase++) begin
+        for (int phase = 0; phase < 5; phase++) begin
             for (int n = 0; n < 8; n++) begin
                 lead = (n == 0) ? 2.0 : (n == 1) ? 48.0 : random_real(0.1, 49.9);
                 s_from_fall = lead + REF_PERIOD;
-                window_start = '{0.0, s_from_fall, s_from_fall + 100.0, s_from_fall + 200.0};
-                window_end   = '{s_from_fall, s_from_fall + 100.0, s_from_fall + 200.0, s_from_fall + 300.0};
+                window_start = '{0.0, s_from_fall, s_from_fall + 50.0, s_from_fall + 100.0, s_from_fall + 150.0};
+                window_end   = '{s_from_fall, s_from_fall + 50.0, s_from_fall + 100.0, s_from_fall + 150.0, s_from_fall + 250.0};
                 wake(lead, on_grid((window_start[phase] + window_end[phase]) / 2.0 + 0.3), 100.0);
             end
         end

@@ -42,7 +42,10 @@ def summaries(lines, bench, corner):
         if not match:
             continue
         label = (match.group(1) or "").strip()
-        pairs = [FIGURE.fullmatch(word) for word in match.group(2).split(", ")]
+        # signoff shortens a long summary to its first figures and a count
+        # of the rest, which stay in the run's own log
+        text = re.sub(r" and \d+ more$", "", match.group(2))
+        pairs = [FIGURE.fullmatch(word) for word in text.split(", ")]
         if not all(pairs):
             faults.append((label, match.group(2)))
             continue
