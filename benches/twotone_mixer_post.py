@@ -14,16 +14,7 @@ WINDOW_S = 200e-9
 
 def read_tones(path):
     """f1, f2 and LO frequency as the deck wrote them."""
-    try:
-        with open(path) as handle:
-            words = handle.read().split()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from None
-    try:
-        f1, f2, f_lo = (float(word) for word in words)
-    except ValueError:
-        raise measure.MeasureError(f"{path}: expected three numbers, read {words}") from None
-    return f1, f2, f_lo
+    return twotone.read_numbers(path, 3)
 
 
 def figures(record, f1, f2, f_lo):

@@ -16,16 +16,7 @@ SOURCE_OHMS = 50.0
 
 def read_tones(path):
     """Tone EMF, f1, f2 and LO frequency as the deck wrote them."""
-    try:
-        with open(path) as handle:
-            words = handle.read().split()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from None
-    try:
-        emf, f1, f2, f_lo = (float(word) for word in words)
-    except ValueError:
-        raise measure.MeasureError(f"{path}: expected four numbers, read {words}") from None
-    return emf, f1, f2, f_lo
+    return twotone.read_numbers(path, 4)
 
 
 def figures(record, emf, f1, f2, f_lo):

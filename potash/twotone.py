@@ -67,6 +67,22 @@ def bin_amplitude(time, value, frequency):
     return 2 * np.sum(value * np.exp(-1j * phase)) / time.size
 
 
+def read_numbers(path, count):
+    """The numbers a deck wrote on one line, exactly count of them."""
+    try:
+        with open(path) as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    try:
+        numbers = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{path}: expected {count} numbers, read {words}") from None
+    if len(numbers) != count:
+        raise MeasureError(f"{path}: expected {count} numbers, read {words}")
+    return numbers
+
+
 # ============================================================================
 # Power
 # ============================================================================

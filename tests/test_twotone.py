@@ -299,3 +299,16 @@ def test_lna_post_known_cubic():
     expected = twotone.available_dbm(math.sqrt(4 / 3 * 1 / 3.0) / 4.0, OHMS)
     assert result["lna_iip3_dbm"] == pytest.approx(expected, abs=0.01)
     assert result["lna_gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.02)
+
+
+def test_read_numbers_wants_exactly_the_count(tmp_path):
+    path = tmp_path / "tones.txt"
+    path.write_text("2.455e9 2.46e9 2.44e9\n")
+    assert twotone.read_numbers(path, 3) == [2.455e9, 2.46e9, 2.44e9]
+    with pytest.raises(measure.MeasureError):
+        twotone.read_numbers(path, 4)
+    path.write_text("2.455e9 x 2.44e9\n")
+    with pytest.raises(measure.MeasureError):
+        twotone.read_numbers(path, 3)
+    with pytest.raises(measure.MeasureError):
+        twotone.read_numbers(tmp_path / "missing.txt", 3)
