@@ -3,7 +3,7 @@
 * model_wake.sp   Bias, precharge and clamp time constants
 * ----------------------------------------------------------------------------
 * The enables follow the sequencer from s = 10 ns: precharge for 100 ns and
-* the clamp released at s + 150 ns. With the LO static the run costs little,
+* the clamp released at s + 50 ns. With the LO static the run costs little,
 * and the time constants are those of the running circuit.
 .include $ROOT/cells/pf_coils.spice
 .include $ROOT/cells/pf_analog.spice
@@ -29,7 +29,7 @@ Ven      ens      0        pwl(0 0 {ts} 0 {ts+1n} {vdd})
 Ren      ens      en       50
 Vpre     pres     0        pwl(0 0 {ts} 0 {ts+1n} {vdd} {ts+100n} {vdd} {ts+101n} 0)
 Rpre     pres     pre      50
-Vclamp   clamps   0        pwl(0 {vdd} {ts+150n} {vdd} {ts+151n} 0)
+Vclamp   clamps   0        pwl(0 {vdd} {ts+50n} {vdd} {ts+51n} 0)
 Rclamp   clamps   clamp    50
 Vgt0     gt0s     0        0
 Rgt0     gt0s     gt0      50
@@ -44,7 +44,7 @@ Cloadn   ifn      0        1p
 
 .control
 save @vlna[i] @vmx[i] ifp ifn
-tran 100p 410n
+tran 100p 310n
 linearize
 let i_lna = -@vlna[i]
 let i_mx  = -@vmx[i]

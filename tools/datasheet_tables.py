@@ -99,7 +99,7 @@ def load_run(name):
 
     # stretch rows gate nothing and appear only as notes
     for note in spec.get("notes", []):
-        match = re.match(r"^stretch row (\w+), (\w+) (.*)$", note)
+        match = re.match(r"^stretch row (\w+), (\w+):? (.*)$", note)
         if match:
             met = match.group(2) in ("met", "measured")
             status[match.group(1)] = {"status": "pass" if met else "fail",
