@@ -99,33 +99,33 @@ their extractions.
 
 .. generated: specification
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 8530513.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c23984f.
 
-================  ========================  ================  ==========  =======================  ====================================
+================  ========================  ================  ==========  =======================  ==============================
 Row               Limit                     tt                Worst       Worst at                 Source
-================  ========================  ================  ==========  =======================  ====================================
-function_tt       at least 14 dB            21.46 dB          21.46 dB    tt pd_to_ref_ns=2        transistors, pf_core extracted
-conversion_gain   at least 14 dB            21.46 dB          18.77 dB    ss_cold pd_to_ref_ns=48  transistors, pf_core extracted
-wake_settle       at most 500 ns            205.9 / 251.9 ns  287.7 ns    ss_cold pd_to_ref_ns=48  transistors, pf_core extracted
-rdy_after_settle  at least 0 ns             197.2 ns          161.1 ns    ss_cold pd_to_ref_ns=2   transistors, pf_core extracted
-rdy_by            at most 500 ns            403.1 / 449.1 ns  449.1 ns    ss_hot pd_to_ref_ns=48   transistors, pf_core extracted
-active_power      at most 12 mW             9.034 mW          9.034 mW    tt pd_to_ref_ns=2        transistors, pf_core extracted
-pd_current        at most 5 uA              0.1698 uA         0.9363 uA   ff_cold temp=85          transistors, pf_core extracted
-s11               at most -7 dB             -18.26 dB         -15.35 dB   ss_cold                  transistors, pf_core extracted
-s11_stretch       at most -10 dB (stretch)  -18.26 dB         -15.35 dB   ss_cold                  transistors, pf_core extracted
-lna_nf            at most 3.5 dB            2.194 dB          2.571 dB    ss_hot                   transistors, pf_core extracted
-lna_stability     at least 1                1.024             1.023       ss_hot                   transistors, pf_core extracted
-bias_startup      at least 0.97             0.9997            0.9966      ss_hot                   schematic
-bb_offset_sigma   none (stretch)                              4.769 mV    tt, sigma of 30 samples  transistors, pf_core extracted
-model_agreement   at most 1 dB              0.192 dB          0.2705 dB   ss_hot                   model, blocks with pf_core extracted
-iip3              at least -20 dBm          -14.46 dBm        -14.46 dBm  tt                       model, blocks with pf_core extracted
-cascade_nf        at most 7 dB (stretch)    6.753 dB          7.897 dB    ss_hot                   model, blocks with pf_core extracted
+================  ========================  ================  ==========  =======================  ==============================
+function_tt       at least 14 dB            20.27 dB          20.27 dB    tt pd_to_ref_ns=2        transistors, blocks extracted
+conversion_gain   at least 14 dB            20.27 dB          16.88 dB    ss_cold pd_to_ref_ns=48  transistors, blocks extracted
+wake_settle       at most 500 ns            107.6 / 153.6 ns  179.1 ns    ss_cold pd_to_ref_ns=48  transistors, blocks extracted
+rdy_after_settle  at least 0 ns             95.52 ns          69.98 ns    ss_cold pd_to_ref_ns=48  transistors, blocks extracted
+rdy_by            at most 500 ns            203.1 / 249.1 ns  249.1 ns    ss_hot pd_to_ref_ns=48   transistors, blocks extracted
+active_power      at most 12 mW             7.926 / 7.927 mW  7.927 mW    tt pd_to_ref_ns=48       transistors, blocks extracted
+pd_current        at most 5 uA              0.2483 uA         1.174 uA    ff_cold temp=85          transistors, blocks extracted
+s11               at most -7 dB             -20.67 dB         -14.47 dB   ss_cold                  transistors, blocks extracted
+s11_stretch       at most -10 dB (stretch)  -20.67 dB         -14.47 dB   ss_cold                  transistors, blocks extracted
+lna_nf            at most 3.5 dB            2.358 dB          2.805 dB    ss_hot                   transistors, blocks extracted
+lna_stability     at least 1                1.024             1.023       ss_hot                   transistors, blocks extracted
+bias_startup      at least 0.97             1                 1           ss_hot                   transistors, pf_bias extracted
+bb_offset_sigma   none (stretch)                              3.733 mV    tt, sigma of 30 samples  transistors, blocks extracted
+model_agreement   at most 1 dB              0.2123 dB         0.2931 dB   ss_hot                   model, blocks extracted
+iip3              at least -20 dBm          -15.98 dBm        -16.62 dBm  ff_cold                  model, blocks extracted
+cascade_nf        at most 7 dB (stretch)    7.29 dB           8.72 dB     ss_hot                   model, blocks extracted
 seq_bench         at most 0                 0                 0           tt                       RTL in Icarus
 seq_reset         at most 0                 0                 0           tt                       RTL in Icarus
-seq_setup_slack   at least 0 ns             9.372 ns          9.372 ns    tt                       stock OpenROAD flow
-seq_hold_slack    at least 0 ns             0.122 ns          0.122 ns    tt                       stock OpenROAD flow
+seq_setup_slack   at least 0 ns             9.323 ns          9.323 ns    tt                       stock OpenROAD flow
+seq_hold_slack    at least 0 ns             0.1269 ns         0.1269 ns   tt                       stock OpenROAD flow
 seq_route         at most 0                 0                 0           tt                       stock OpenROAD flow
-================  ========================  ================  ==========  =======================  ====================================
+================  ========================  ================  ==========  =======================  ==============================
 
 .. end generated
 
@@ -140,32 +140,36 @@ and pf_bias.toml) on that block alone.
 
 .. generated: own
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 8530513.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c23984f.
 
-=======================  ==================================  ================  ============  ========================  ==============================
+=======================  ==================================  ================  ============  ========================  ===============================
 Row                      Limit                               tt                Worst         Worst at                  Source
-=======================  ==================================  ================  ============  ========================  ==============================
-nf_calibration           at least -0.01 dB, at most 0.01 dB  -1.51e-06 dB      -1.51e-06 dB  ss_cold                   transistors, pf_core extracted
-headroom_lna             at least 0.4 V                      0.5665 V          0.4803 V      ss_cold                   transistors, pf_core extracted
-headroom_if              at least 0.85 V                     0.9843 V          0.9153 V      ss_hot                    transistors, pf_core extracted
-headroom_switch          at most 0.05 V                      0.0182 V          0.02171 V     ss_hot                    transistors, pf_core extracted
-headroom_if_hot_low      at least 0.85 V                     0.8953 V          0.8795 V      ff_cold temp=85 vdd=1.14  transistors, pf_core extracted
-headroom_switch_hot_low  at most 0.05 V                      0.02477 V         0.02902 V     ff_cold temp=85 vdd=1.14  transistors, pf_core extracted
-headroom_baseband        at least 0.25 V                     0.4652 V          0.3867 V      ss_hot                    transistors, pf_core extracted
+=======================  ==================================  ================  ============  ========================  ===============================
+nf_calibration           at least -0.01 dB, at most 0.01 dB  -1.51e-06 dB      -1.51e-06 dB  ss_cold                   transistors, blocks extracted
+headroom_lna             at least 0.4 V                      0.6058 V          0.5232 V      ss_cold                   transistors, blocks extracted
+headroom_if              at least 0.85 V                     0.9836 V          0.9162 V      ss_hot                    transistors, blocks extracted
+headroom_switch          at most 0.05 V                      0.01826 V         0.02163 V     ss_hot                    transistors, blocks extracted
+headroom_if_hot_low      at least 0.85 V                     0.8953 V          0.8786 V      ff_cold temp=85 vdd=1.14  transistors, blocks extracted
+headroom_switch_hot_low  at most 0.05 V                      0.02477 V         0.02912 V     ff_cold temp=85 vdd=1.14  transistors, blocks extracted
+lna_current              at least 2.7 mA, at most 3.3 mA     3.144 mA          3.144 mA      tt                        transistors, blocks extracted
+headroom_baseband        at least 0.25 V                     0.4966 V          0.4196 V      ss_hot                    transistors, blocks extracted
 coil_k                   at least 0.69, at most 0.71         0.6996            0.6996        tt                        lumped coil models
 coil_q_balun             at least 7.9, at most 8.1           8                 8             tt                        lumped coil models
 coil_q_gate              at least 9.9, at most 10.1          10                10            tt                        lumped coil models
-lo_buffer_current        at most 1.6 mA                      1.109 mA          1.208 mA      ff_cold                   schematic
-follower_release         at most 20 ns                       4.651 ns          5.333 ns      ss_hot                    schematic
-bias_kick_off            at most 1 %                         0.3262 %          0.4511 %      ff_cold                   schematic
-bias_overshoot           at most 3 %                         0 %               0 %           tt                        schematic
-bias_settle              at most 100 ns                      67.39 ns          89.34 ns      ss_hot                    schematic
-bias_startup_mismatch    at least 0.97                                         0.9997        tt sample 28              schematic
-wake_lna_current         at most 500 ns                      120.4 / 166.3 ns  287.7 ns      ss_cold pd_to_ref_ns=48   transistors, pf_core extracted
-powerup_state            at most 0                           0                 0             tt                        transistors, pf_core extracted
-powerup_current          at most 5 uA                        0.0203 uA         0.04236 uA    ff_cold                   transistors, pf_core extracted
-core_conversion_gain     at least 18 dB                      24.81 dB          22.37 dB      ss_cold                   transistors, pf_core extracted
-=======================  ==================================  ================  ============  ========================  ==============================
+lo_buffer_current        at most 1.6 mA                      1.081 mA          1.166 mA      ff_cold                   transistors, pf_lobuf extracted
+follower_release         at most 20 ns                       3.938 ns          4.071 ns      ss_cold                   transistors, pf_bbsf extracted
+bias_kick_off            at most 1 %                         0.3643 %          0.498 %       ff_cold                   transistors, pf_bias extracted
+bias_overshoot           at most 3 %                         0.113 %           0.113 %       tt                        transistors, pf_bias extracted
+bias_settle              at most 100 ns                      24.4 ns           31.79 ns      ss_hot                    transistors, pf_bias extracted
+bias_startup_mismatch    at least 0.97                                         0.9999        tt sample 7               transistors, pf_bias extracted
+wake_lna_current         at most 500 ns                      76.75 / 122.8 ns  160.1 ns      ss_cold pd_to_ref_ns=48   transistors, blocks extracted
+powerup_state            at most 0                           0                 0             tt                        transistors, blocks extracted
+powerup_current          at most 5 uA                        0.02784 uA        0.04622 uA    ff_cold                   transistors, blocks extracted
+core_conversion_gain     at least 18 dB                      23.4 dB           20.24 dB      ss_cold                   transistors, pf_core extracted
+lobuf_current            at most 1.6 mA                      1.081 mA          1.166 mA      ff_cold                   transistors, pf_lobuf extracted
+follower_gain            at least -4 dB                      -3.062 dB         -3.35 dB      ss_hot                    transistors, pf_bbsf extracted
+reference_current        at least 12 uA, at most 23 uA       20.3 uA           13.79 uA      ss_cold                   transistors, pf_bias extracted
+=======================  ==================================  ================  ============  ========================  ===============================
 
 .. end generated
 
@@ -229,31 +233,32 @@ The stage figures at tt are listed below.
 
 .. generated: model
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 8530513.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c23984f.
 
-==============================================  =============
-Figure (tt)                                     Value
-==============================================  =============
-LNA voltage gain, port EMF to mixer gates       15.15 dB
-LNA noise figure                                2.193 dB
-LNA IIP3, from M1's odd-order terms             7.21 dBm
-S11 at 2.45 GHz                                 -19.56 dB
-Mixer conversion gain, gates to IF nodes        3.742 dB
-Mixer and followers, noise figure at the gates  16.6 dB
-Mixer IIP3 at the gates, differential peak      698.5 mV
-Follower gain at 10 MHz, loaded                 -3.263 dB
-Follower IIP3, differential peak                5807 mV
-Follower 1 dB compression, differential peak    1915 mV
-Conversion gain, model                          21.65 dB
-Conversion gain, chain on transistors           21.46 dB
-Cascade IIP3                                    -14.46 dBm
-Cascade noise figure, double side band          4.803 dB
-Cascade noise figure, image folded in           6.753 dB
-Output offset, nominal devices                  -2.183e-10 mV
-LO at the outputs, differential peak            0.00322 mV
-LO back at RFIN                                 -166 dBm
-Wake-up from time constants, latest REF phase   252.7 ns
-==============================================  =============
+========================================================  =============
+Figure (tt)                                               Value
+========================================================  =============
+LNA voltage gain, port EMF to mixer gates                 13.71 dB
+LNA noise figure                                          2.358 dB
+LNA IIP3, from M1's static odd-order terms                -0.03362 dBm
+S11 at 2.45 GHz                                           -24.55 dB
+Mixer conversion gain, gates to IF nodes                  3.771 dB
+Mixer and followers, noise figure at the gates            16.5 dB
+Mixer IIP3 at the gates, two-tone run, differential peak  498.2 mV
+Mixer IIP3 from the static transfer, for comparison       700 mV
+Follower gain at 10 MHz, loaded                           -3.029 dB
+Follower IIP3, differential peak                          5549 mV
+Follower 1 dB compression, differential peak              1830 mV
+Conversion gain, model                                    20.48 dB
+Conversion gain, chain on transistors                     20.26 dB
+Cascade IIP3                                              -15.98 dBm
+Cascade noise figure, double side band                    5.538 dB
+Cascade noise figure, image folded in                     7.29 dB
+Output offset, nominal devices                            -4.793e-09 mV
+LO at the outputs, differential peak                      0.003227 mV
+LO back at RFIN                                           -140.2 dBm
+Wake-up from time constants, latest REF phase             251.4 ns
+========================================================  =============
 
 .. end generated
 
@@ -274,16 +279,16 @@ the transistors were not run at the other corners.
 
 GT[1:0] switch two rppd branches across the mixer IF nodes. A branch is on
 while its bit is low. The conversion gain of each code at tt is listed below,
-from ``make gain_trim`` on commit eaf3519 (doc/gain_trim.rst), on
-transistors with pf_core extracted.
+from ``make gain_trim`` on commit ebb679f (doc/gain_trim.rst), on
+transistors with the analog blocks extracted.
 
 ====  ===  ===  ==================  ======================
 Code  GT1  GT0  Conversion gain     Step from code 2
 ====  ===  ===  ==================  ======================
-0     0    0    20.15 dB            -1.31 dB
-1     0    1    20.75 dB            -0.70 dB
-2     1    0    21.46 dB            0 (default)
-3     1    1    22.16 dB            +0.70 dB
+0     0    0    18.96 dB            -1.30 dB
+1     0    1    19.56 dB            -0.71 dB
+2     1    0    20.27 dB            0 (default)
+3     1    1    20.97 dB            +0.70 dB
 ====  ===  ===  ==================  ======================
 
 6. Power-down and wake-up
@@ -373,6 +378,18 @@ The areas and the extracted wiring capacitance are listed below.
 
 .. generated: drawn
 
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c23984f.
+
+===================  ==========  ==================
+Block                Area        Wiring capacitance
+===================  ==========  ==================
+pf_core              22,027 um2  399.3 fF
+pf_lobuf             349 um2     35.7 fF
+pf_bbsf              2,110 um2   116.8 fF
+pf_bias              2,607 um2   129.7 fF
+Drawn blocks in all  27,094 um2
+===================  ==========  ==================
+
 .. end generated
 
 .. image:: pf_core_layout.png
@@ -435,9 +452,9 @@ The rows that the last run did not meet are listed below with their figures.
 
 .. generated: unmet
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 8530513.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c23984f.
 
-* cascade_nf (stretch): missed on the schematic: 7.89662 dB (at most 7) at ss_hot; 4 values from 6.0819 to 7.8966, 2 outside
+* cascade_nf (stretch): missed 8.71973 dB (at most 7) at ss_hot; 4 values from 6.4089 to 8.7197, 3 outside
 
 .. end generated
 
