@@ -266,13 +266,27 @@ With nominal devices the double-balanced mixer cancels its LO feedthrough,
 so the LO figures above sit at the numerical floor. The offset with mismatch
 is the offset bench's (row bb_offset_sigma).
 
-A two-tone transistor run at tt is too long for CI. ``make twotone`` runs it
-and records its IIP3 beside the model's in doc/twotone.rst. On commit
-eaf3519, two tones of -45 dBm at 2.455 and 2.460 GHz gave -17.68 dBm on
-transistors, where the model gives -14.46 dBm. The model is
-therefore 3.2 dB optimistic at tt, and the transistors meet the row's
--20 dBm with 2.3 dB to spare. The cause of the difference was not found, and
-the transistors were not run at the other corners.
+Two-tone transistor runs are too long for CI. ``make twotone`` runs the
+chain, the LNA alone (read at the mixer gates) and the running mixer alone
+at tt and ss_hot, and records each beside the model's figure in
+doc/twotone.rst. The results on commit ebb679f are listed below, with two
+tones of -45 dBm a tone at 2.455 and 2.460 GHz at RFIN.
+
+=======================================  ============  ============
+Figure                                   tt            ss_hot
+=======================================  ============  ============
+Chain IIP3, transistors                  -15.92 dBm    -14.15 dBm
+Chain IIP3, model                        -15.98 dBm    -14.56 dBm
+LNA IIP3 alone, transistors              -3.73 dBm     -4.76 dBm
+LNA IIP3, model from M1's static terms   -0.03 dBm     +1.29 dBm
+Mixer IIP3 alone at the gates            485 mV        488 mV
+Mixer IIP3, model from its two-tone run  498 mV        500 mV
+=======================================  ============  ============
+
+The model's chain IIP3 is within 0.42 dB of the transistors at both
+corners, and the transistors meet the row's -20 dBm with 4 dB to spare at
+tt. The LNA's static term is 3.7 to 6.1 dB optimistic, but the LNA sets only
+6 to 12 % of the cascade. That is listed in section 12.
 
 5. Gain trim
 ============
@@ -335,24 +349,29 @@ figures are rows seq_setup_slack, seq_hold_slack and seq_route above.
 
 Each block's shortest bench was run once at ten crossings that the CI
 corners leave out, all at 1.14 V (doc/crossings.rst, ``make crossings`` on
-commit cb64f9c with pf_core extracted). Every row that signoff judged there
-was met. The closest figures are listed below.
+commit ebb679f with the four blocks extracted). Every row that signoff judged
+there was met, except lna_current, which holds the power budget at tt alone:
+at the crossings the LNA follows the constant-gm reference from 1.92 mA
+(ss, wcs, -20 C) to 4.38 mA (ff, bcs, 85 C). The closest figures are listed
+below.
 
 =================  ===============  =====================  ==================
 Row                Limit            Closest at a crossing  Where
 =================  ===============  =====================  ==================
 headroom_if        at least 0.85 V  0.879 V                ff, bcs, 85 C
-headroom_switch    at most 50 mV    29.0 mV                ff, bcs, 85 C
-headroom_lna       at least 0.40 V  0.463 V                ss, bcs, -20 C
-s11                at most -7 dB    -14.7 dB               ff, wcs, -20 C
-lna_nf             at most 3.5 dB   2.57 dB                ss, wcs, 85 C
-bias_settle        at most 100 ns   89.3 ns                ss, wcs, 85 C
+headroom_switch    at most 50 mV    29.1 mV                ff, bcs, 85 C
+headroom_lna       at least 0.40 V  0.508 V                ss, bcs, -20 C
+headroom_baseband  at least 0.25 V  0.399 V                ss, bcs, 85 C
+s11                at most -7 dB    -14.3 dB               ff, wcs, -20 C
+lna_nf             at most 3.5 dB   2.80 dB                ss, wcs, 85 C
+bias_settle        at most 100 ns   32.0 ns                ss, typ, -20 C
+bias_kick_off      at most 1 %      0.53 %                 ff, wcs, -20 C
 =================  ===============  =====================  ==================
 
 Mismatch is run with 30 fixed-seed samples at tt. The bias start-up holds in
 every sample (row bias_startup_mismatch), and the baseband offset sigma before
-trim is row bb_offset_sigma. Every finger of the extracted core draws its own
-mismatch.
+trim is row bb_offset_sigma. Every finger of the extracted blocks draws its
+own mismatch.
 
 9. Drawn blocks
 ===============

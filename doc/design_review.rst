@@ -224,8 +224,9 @@ are listed below. The other five concern the PLL that is not built yet.
        10 dB above its single-tone compression. The model now takes the
        mixer's third-order term from a short two-tone run of the running
        mixer (doc/failures.rst, section 7.5). The LNA keeps M1's static
-       term, about 2 dB optimistic, which moves the cascade by about
-       0.1 dB.
+       term, 3.7 to 6.1 dB optimistic against the LNA alone, where the
+       LNA sets 6 to 12 % of the cascade. That stays open in
+       signoff/pending.
      - ``make twotone`` at tt and ss_hot (doc/twotone.rst), the model
        within 1 dB of the transistors at both
    * - DR20

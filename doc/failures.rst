@@ -405,7 +405,8 @@ the other corners. Section 7.5 gives the cause and the fix.
 7.5 Running mixer against its static transfer
 ---------------------------------------------
 With the LNA at 3.1 mA, the chain's two-tone run at tt read -15.89 dBm and
-the model -13.21 dBm. The same run read at the mixer gates gave the LNA alone
+the model -13.21 dBm (working tree after commit 1ff9452, with the LO buffer,
+followers and bias still schematics). The same run read at the mixer gates gave the LNA alone
 -1.66 and -2.13 dBm on its two sides, against the model's -0.08 dBm. The
 running mixer alone, driven by two tone currents into the LNA's drain node,
 gave 470 and 483 mV at the gates, against 699 mV from the static transfer
@@ -421,8 +422,12 @@ node and takes the low side, whose product falls at 40 MHz. Referred to the
 IF currents, that run gives 498 mV at tt, and the model's cascade -15.98 dBm
 against the transistors' -15.89 dBm. The high side, whose product lies at
 160 MHz far down the IF node's roll-off, reads 446 mV and is printed for
-comparison only. The LNA keeps M1's static term, which is about 2 dB
-optimistic, because the LNA sets about 5 % of the cascade.
+comparison only. In ``make twotone`` on ebb679f the model's cascade is
+within 0.06 dB of the transistors at tt and 0.42 dB at ss_hot
+(doc/twotone.rst). The LNA keeps M1's static term. Against the LNA alone it
+is 3.7 dB optimistic at tt and 6.1 dB at ss_hot, where the LNA sets 6 % and
+12 % of the cascade, and its cause was not located. It stands in
+signoff/pending.
 
 8. Layout
 =========
