@@ -99,7 +99,7 @@ their extractions.
 
 .. generated: specification
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c23984f.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 22e12fd.
 
 ================  ========================  ================  ==========  =======================  ==============================
 Row               Limit                     tt                Worst       Worst at                 Source
@@ -140,7 +140,7 @@ and pf_bias.toml) on that block alone.
 
 .. generated: own
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c23984f.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 22e12fd.
 
 =======================  ==================================  ================  ============  ========================  ===============================
 Row                      Limit                               tt                Worst         Worst at                  Source
@@ -173,6 +173,11 @@ reference_current        at least 12 uA, at most 23 uA       20.3 uA           1
 
 .. end generated
 
+The LNA current follows the constant-gm reference with the corner. The lna
+bench prints it at every corner: 3.14 mA at tt, 2.84 mA at ss_hot, 1.92 mA at
+ss_cold and 3.60 mA at ff_cold (clean-clone CI run of commit 22e12fd). Its
+row holds the power budget's 3.0 mA within 10 % at tt.
+
 3.3 Curves
 ----------
 
@@ -190,7 +195,7 @@ model's cascade IIP3 with a third-order characteristic.
 .. image:: cg_level.png
 
 The three plots are made by tools/plot_datasheet.py (``make plots``), here
-from the model run at tt of the clean-clone CI run of commit 8530513.
+from the model run at tt of the clean-clone CI run of commit 22e12fd.
 
 4. Model
 ========
@@ -233,7 +238,7 @@ The stage figures at tt are listed below.
 
 .. generated: model
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c23984f.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 22e12fd.
 
 ========================================================  =============
 Figure (tt)                                               Value
@@ -257,7 +262,7 @@ Cascade noise figure, image folded in                     7.29 dB
 Output offset, nominal devices                            -4.793e-09 mV
 LO at the outputs, differential peak                      0.003227 mV
 LO back at RFIN                                           -140.2 dBm
-Wake-up from time constants, latest REF phase             251.4 ns
+Wake-up from time constants, latest REF phase             151.3 ns
 ========================================================  =============
 
 .. end generated
@@ -325,10 +330,12 @@ s + 100 ns  precharge ends
 s + 150 ns  RDY rises
 ==========  ==================================================
 
-The wake-up at tt is plotted below (receive bench, PD 2 ns before a REF
-edge), made by tools/plot_receive.py from the CI run of commit 473ca61. The
-receive figures of later runs are unchanged. The dashed lines are the finals
-of the settled reference run.
+The settled point follows the clamp release by a few nanoseconds at every
+corner, 179 ns after PD at the latest (ss_cold, PD 48 ns before a REF edge),
+and RDY rises 70 to 97 ns after it. The wake-up at tt is plotted below
+(receive bench, PD 2 ns before a REF edge), made by tools/plot_receive.py
+from the clean-clone CI run of commit 22e12fd. The dashed lines are the
+finals of the settled reference run.
 
 .. image:: wake_tt.png
 
@@ -397,7 +404,7 @@ The areas and the extracted wiring capacitance are listed below.
 
 .. generated: drawn
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c23984f.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 22e12fd.
 
 ===================  ==========  ==================
 Block                Area        Wiring capacitance
@@ -471,7 +478,7 @@ The rows that the last run did not meet are listed below with their figures.
 
 .. generated: unmet
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit c23984f.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 22e12fd.
 
 * cascade_nf (stretch): missed 8.71973 dB (at most 7) at ss_hot; 4 values from 6.4089 to 8.7197, 3 outside
 
@@ -479,18 +486,16 @@ The rows that the last run did not meet are listed below with their figures.
 
 The stretch row cascade_nf gates nothing. Its estimate folds in the image
 band, because the macro has no image rejection. Without the image the same
-estimate reads 4.80 dB at tt (table of section 4). It stands in
+estimate reads 5.54 dB at tt (table of section 4). It stands in
 signoff/pending with the items below, which are not rows of signoff.
 
-* The follower sinks' VDSAT is 129 mV at tt and up to 151 mV at ff, 1.14 V,
+* The follower sinks' VDSAT is 127 mV at tt and up to 149 mV at ff, 1.14 V,
   85 C, above the 0.12 V of the headroom budget. In moderate inversion it
-  cannot fall much lower, and every sink's VDS stays at least 179 mV above it.
-* The whole CI run took 156 CPU minutes, above the project's budget of
-  120 CPU minutes (README, section 5).
-* The LNA draws 4.8 mA at tt against the power budget's 3.0 mA, because the
-  6.6 um mirror device no longer matches the 40 um fingers of M1
-  (doc/failures.rst, section 1.8). Every row holds with it, and active power
-  is 9.0 mW against 12 mW.
-
-The model's cascade IIP3 is 3.2 dB above the two-tone transistor run at tt
-(section 4 and doc/failures.rst, section 7.4).
+  cannot fall much lower, and every sink's VDS stays at least 213 mV above it.
+* The whole CI run took 165 CPU minutes in the clean-clone run of 22e12fd
+  (143 in that of c23984f), above the project's budget of 120 CPU minutes
+  (README, section 5, and doc/failures.rst, section 6.6).
+* The model's LNA IIP3, from M1's static odd-order terms, is 3.7 dB above the
+  LNA alone at tt and 6.1 dB at ss_hot (section 4). The LNA sets 6 to 12 % of
+  the cascade, so the model's cascade still agrees with the transistors
+  within 0.42 dB, but the cause of the LNA's difference was not located.

@@ -13,9 +13,10 @@ and 620c6ff. Those in sections 3 and 4 come from the block benches
 bias_start, lobuf and bbsf in scratch configurations that list only their own
 cell, some of them at ff with 85 C. Sections 1.4 to 1.7, 3.5 and 6.3 come
 from runs on the working tree after commit 85d1edf, on the finger-split
-schematic and then on the extracted core, as each entry says. Sections 1.9,
-3.6 to 3.9, 4.4 to 4.6, 7.5 and 8 come from `signoff sim` runs on the working
-tree between commits 9b58cc1 and 1d07d9f, each on the netlist it names.
+schematic and then on the extracted core, as each entry says. Sections
+1.9, 3.6 to 3.9, 4.4 to 4.6, 6.6, 7.5 and 8 come from `signoff sim` runs on
+the working tree between commits 9b58cc1 and c23984f, each on the netlist
+it names.
 
 1. LNA and mixer core
 =====================
@@ -353,6 +354,23 @@ settings, 27,933 with trtol at 15 or 30 and 27,933 with trapezoidal
 integration, and between 101 and 117 CPU s in each case. The step is held by
 the LO edges and not by the truncation error, so none of these settings was
 kept.
+
+6.6 CPU of the extracted blocks
+-------------------------------
+The wake-up record was cut from 670 ns to 410 ns after PD at the latest REF
+phase (RDY at s + 150 ns, the gain over one IF period, each phase stopping
+one IF period after its own RDY). One receive run at tt and PD 48 ns before
+REF, with pf_core the only extraction, then took 567 CPU s (commit 0475cc4
+with RDY still at s + 200 ns, eight other receive runs on the machine),
+against 701 CPU s in the CI run of 8530513. With the LO buffer, followers and
+bias extracted as well, the settled reference at tt took 205 to 246 s of
+ngspice analysis against 119 s with pf_core alone, at the same 28,000 time
+points, because every extracted finger is a device that is evaluated at
+every step. A 60 ns cut of the same reference took 51.1 s with the four
+blocks extracted, and 41.5 s, 46.4 s and 49.4 s with pf_bias, pf_lobuf or
+pf_bbsf as schematic. The new blocks were drawn with few wide fingers (32,
+22 and 40 extracted devices) and the LO buffer bench runs at a 2 ps step,
+but the whole CI run still exceeds its CPU budget (README, section 5).
 
 7. Model bench
 ==============

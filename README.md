@@ -79,20 +79,29 @@ holds every unmet row and every part not built yet with its reason.
 
 ## 5. Time and CPU
 
-`.ci/run` in a clean clone of commit 8530513 beside a copy of the shared folder, with an empty HOME,
-passed in 1,515 s on this project's 8-core development machine, which also runs its CI.
-`signoff run` took 120 s on signoff/pf_core.toml (SIGNOFF PASS) and 1,360 s on
-signoff/potash_front.toml (SIGNOFF PASS), of which 307 s went to the planted faults. The whole run
-used 9,371 CPU s (156 CPU minutes, user and system time from /usr/bin/time around `.ci/run`, the
-build and the unit tests included). A clean-clone run of 6cdd283, with the same circuits and
-benches, gave the same figures in 1,582 s and 9,675 CPU s.
+`.ci/run` in a clean clone of commit 22e12fd beside a copy of the shared folder, with an empty HOME,
+passed in 1,707 s (28 minutes) on this project's 8-core development machine, which also runs its
+CI. The whole run used 9,869 CPU s (164.5 CPU minutes, user and system time from /usr/bin/time
+around `.ci/run`, the build and the unit tests included). Each configuration's `signoff run` is
+listed below, as `make test` prints it from /usr/bin/time.
+
+| Configuration | Verdict | Wall | CPU (user and system) |
+|---|---|---|---|
+| signoff/pf_bbsf.toml | SIGNOFF PASS | 13.8 s | 48.5 s |
+| signoff/pf_bias.toml | SIGNOFF PASS | 13.6 s | 67.0 s |
+| signoff/pf_core.toml | SIGNOFF PASS | 125.6 s | 478.0 s |
+| signoff/pf_lobuf.toml | SIGNOFF PASS | 26.8 s | 108.8 s |
+| signoff/potash_front.toml | SIGNOFF PASS | 1,488.3 s | 9,145.5 s |
+
+In potash_front.toml the rows took 1,087 s and its three planted faults 400 s of wall time. A
+clean-clone run of c23984f, whose circuits and benches differ only in the model's wake-up run,
+gave the same figures in 1,434 s and 8,595 CPU s (143 CPU minutes), so the same work varies by
+about 15 % on this machine.
 
 The project allows the whole signoff run 120 CPU minutes, so this budget is not met, and it stays
-on signoff/pending (ci_cpu). In the run of 8530513 the receive bench took 5,952 CPU s in its 16
-ngspice runs, and one receive run at tt 701 CPU s (584 s for the wake-up and 117 s for the settled
-reference). The model bench took 134 CPU s at tt and 560 CPU s at the four corners, and its fault
-runs it once more at each corner. The same receive runs took 5,183 CPU s in the CI run of 5c53c54,
-before the model and the flow shared the machine with them. The records are already cut to what the
-rows need, and step controls gave no gain (doc/failures.rst, sections 6.3, 6.5 and 7.1). On a
-2-core machine the same CPU time would take about 80 minutes. No single run is longer there than on
-8 cores, so no time-out is reached, but CI was not run on such a machine.
+on signoff/pending (ci_cpu). The receive bench dominates: in the run of 22e12fd its 16 ngspice
+runs reported 5,430 s of analysis time, 10 to 13 minutes a corner and REF phase. The wake-up record now ends 360 ns after PD at the latest phase,
+against 660 ns before, but with the LO buffer, followers and bias extracted every time step costs
+about 1.7 times as much as with the core alone (doc/failures.rst, section 6.6). On a 2-core machine
+the same CPU time would take about 85 minutes. No single run is longer there than on 8 cores, so no
+time-out is reached, but CI was not run on such a machine.
