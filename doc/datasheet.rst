@@ -400,7 +400,9 @@ followers in an ABBA row above them. In pf_bias the beta-multiplier's K
 devices flank its unit device, and the PMOS mirrors on PG stand in one
 common-centroid row with dummies at the ends.
 
-The areas and the extracted wiring capacitance are listed below.
+The areas and the extracted wiring capacitance are listed below. Their sum
+is the macro's drawn area until a top level joins the blocks and adds the
+wiring between them.
 
 .. generated: drawn
 
