@@ -40,19 +40,15 @@ def figures(record, f1, f2, f_lo):
     }
 
 
+def read_run(folder):
+    f1, f2, f_lo = read_tones(os.path.join(folder, "twotone_tones.txt"))
+    record = measure.read_wrdata(os.path.join(folder, "twotone_mixer.txt"), ["vout", "vif", "vgates"])
+    return figures(record, f1, f2, f_lo)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        f1, f2, f_lo = read_tones(os.path.join(folder, "twotone_tones.txt"))
-        record = measure.read_wrdata(os.path.join(folder, "twotone_mixer.txt"),
-                                     ["vout", "vif", "vgates"])
-        result = figures(record, f1, f2, f_lo)
-    except measure.MeasureError as error:
-        print(f"twotone_mixer: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return twotone.print_figures("twotone_mixer", lambda: read_run(folder))
 
 
 if __name__ == "__main__":

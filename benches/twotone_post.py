@@ -51,20 +51,18 @@ def lna_figures(gates, emf, f1, f2):
     }
 
 
+def read_run(folder):
+    emf, f1, f2, f_lo = read_tones(os.path.join(folder, "twotone_tones.txt"))
+    record = measure.read_wrdata(os.path.join(folder, "twotone.txt"), ["vout"])
+    gates = measure.read_wrdata(os.path.join(folder, "twotone_gates.txt"), ["vgates"])
+    result = figures(record, emf, f1, f2, f_lo)
+    result.update(lna_figures(gates, emf, f1, f2))
+    return result
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        emf, f1, f2, f_lo = read_tones(os.path.join(folder, "twotone_tones.txt"))
-        record = measure.read_wrdata(os.path.join(folder, "twotone.txt"), ["vout"])
-        gates = measure.read_wrdata(os.path.join(folder, "twotone_gates.txt"), ["vgates"])
-        result = figures(record, emf, f1, f2, f_lo)
-        result.update(lna_figures(gates, emf, f1, f2))
-    except measure.MeasureError as error:
-        print(f"twotone: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return twotone.print_figures("twotone", lambda: read_run(folder))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+import sys
 
 import numpy as np
 
@@ -81,6 +82,19 @@ def read_numbers(path, count):
     if len(numbers) != count:
         raise MeasureError(f"{path}: expected {count} numbers, read {words}")
     return numbers
+
+
+def print_figures(label, compute):
+    """Runs a bench post's reading, prints its figures as name = value and
+    gives the exit status; a reading that fails prints why and gives 1."""
+    try:
+        result = compute()
+    except MeasureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 # ============================================================================
