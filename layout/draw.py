@@ -121,6 +121,8 @@ class Mos:
         self.trans = place(self.cell, activ, x, y, flip, mirror)
         strips = [b for b in local_boxes(self.cell, "m1") if abs(b.height() - finger) < 1e-3]
         gates = [b for b in local_boxes(self.cell, "poly") if b.height() > finger]
+        # cell coordinates, for scripts that draw more on the device
+        self.finger, self.strips, self.gate_boxes = finger, strips, gates
 
         # gate bar and contacts
         self.draw("poly", gates[0].left - 0.1, finger + 0.18, gates[-1].right + 0.1, finger + 0.55)

@@ -61,26 +61,11 @@ verticals = []
 # ============================================================================
 # Helpers of this block
 # ============================================================================
-def cell_strips(device):
-    finger = device.finger
-    return [b for b in local_boxes(device.cell, "m1") if abs(b.height() - finger) < 1e-3]
-
-
-def cell_gates(device):
-    return [b for b in local_boxes(device.cell, "poly") if b.height() > device.finger]
-
-
-def place(spec, x, y, flip=False, mirror=False, drain_at=None):
-    device = Mos(spec, x, y, flip=flip, mirror=mirror, drain_at=drain_at)
-    device.finger = spec[1]
-    return device
-
-
 def shorted(device):
     """Ties drain and gate of a one-finger dummy to its source on Metal1."""
     finger = device.finger
-    source, drain = cell_strips(device)[:2]
-    gate = cell_gates(device)[0]
+    source, drain = device.strips[:2]
+    gate = device.gate_boxes[0]
     device.draw("m1", drain.left, -0.55, drain.right, 0)
     device.draw("m1", source.left, -0.55, drain.right, -0.25)
     device.draw("m1", source.left, finger - 0.1, source.right, finger + 0.53)
@@ -90,15 +75,15 @@ def shorted(device):
 def gate_out(device):
     """Gate bar stretched past the source strip; returns a landing clear of both strips."""
     finger = device.finger
-    gate = cell_gates(device)[0]
-    u = cell_strips(device)[0].center().x - 0.8
+    gate = device.gate_boxes[0]
+    u = device.strips[0].center().x - 0.8
     device.draw("m1", u - 0.19, finger + 0.27, gate.center().x, finger + 0.53)
     return device.point(u, finger + 0.40)
 
 
 def source_out(device, depth=0.75):
     """Source strip run down past the drain pad; returns its landing."""
-    source = cell_strips(device)[0]
+    source = device.strips[0]
     device.draw("m1", source.left, -depth - 0.19, source.right, -0.25)
     return device.point(source.center().x, -depth)
 
@@ -149,10 +134,10 @@ label(2, WEST + 0.3, VSS_Y, "VSS")
 # Beta-multiplier core and LNA mirror input, one NMOS row
 # ============================================================================
 # XM1 sits between the two halves of XM2, XMLN at the west end
-xmln = place(MOS["XMLN"], 3.0, N_Y, drain_at=3.0)
-xm2a = place(MOS["XM2"], 10.5, N_Y, drain_at=2.4)
-xm1 = place(UNIT_N, 14.4, N_Y, drain_at=1.4)
-xm2b = place(MOS["XM2"], 17.1, N_Y, mirror=True, drain_at=2.4)
+xmln = Mos(MOS["XMLN"], 3.0, N_Y, drain_at=3.0)
+xm2a = Mos(MOS["XM2"], 10.5, N_Y, drain_at=2.4)
+xm1 = Mos(UNIT_N, 14.4, N_Y, drain_at=1.4)
+xm2b = Mos(MOS["XM2"], 17.1, N_Y, mirror=True, drain_at=2.4)
 
 gate_y = N_Y + 4.0 + 0.40
 wire(1, xmln.gates[0][0] - 0.2, gate_y, xm2b.gates[-1][0] + 0.2, gate_y, 0.26)
@@ -180,7 +165,7 @@ route(r1.b, 1, "TAIL")
 x = 23.0
 small_n = {}
 for name in ("XMSENSE", "XMKICK", "XMKSW", "XMFOOT", "XMTAIL", "XMINVN", "XMOFFN"):
-    small_n[name] = place(MOS[name], x, N_Y)
+    small_n[name] = Mos(MOS[name], x, N_Y)
     x += 3.8
 
 CONNECT_N = {   # drain, gate, source
@@ -208,7 +193,7 @@ for name, (drain, gate, source) in CONNECT_N.items():
 ROW = ("dummy", "IB_MX", "IB_BB", "NG", "IB_BB", "PG", "IB_BB", "IB_MX", "dummy")
 pg_row = []
 for index, net in enumerate(ROW):
-    device = place(UNIT_P, 3.0 + 2.2 * index, P_Y, flip=True, mirror=index > 4)
+    device = Mos(UNIT_P, 3.0 + 2.2 * index, P_Y, flip=True, mirror=index > 4)
     pg_row.append(device)
     if net == "dummy":
         shorted(device)
@@ -227,7 +212,7 @@ wire(1, pg_row[0].source[0], source_y, pg_row[-1].source[0], source_y, 0.3)
 # a second row above the well tap, its drops between those of the PG row
 small_p = {}
 for name, x in (("XMPRESET", 3.65), ("XMINVP", 7.95), ("XMOFFP", 17.95), ("XMOFFL", 20.56)):
-    small_p[name] = place(MOS[name], x, P2_Y)
+    small_p[name] = Mos(MOS[name], x, P2_Y)
 
 CONNECT_P = {
     "XMPRESET": ("START", "EN"),
@@ -260,11 +245,11 @@ drop((round(drain_pad.center().x, 3), round(drain_pad.center().y, 3)), 1, "START
 # LNA mirror output, dummies at the ends
 # ============================================================================
 LNA_X = 36.0
-lna_row = [place(LNA_P, LNA_X, P_Y, flip=True)]
-lna_row.append(place(MOS["XMLNA3"], LNA_X + 2.2, P_Y, flip=True))
-lna_row.append(place(LNA_P, LNA_X + 6.2, P_Y, flip=True))
-lna_row.append(place(MOS["XMLNA4"], LNA_X + 8.4, P_Y, flip=True, mirror=True))
-lna_row.append(place(LNA_P, LNA_X + 13.3, P_Y, flip=True, mirror=True))
+lna_row = [Mos(LNA_P, LNA_X, P_Y, flip=True)]
+lna_row.append(Mos(MOS["XMLNA3"], LNA_X + 2.2, P_Y, flip=True))
+lna_row.append(Mos(LNA_P, LNA_X + 6.2, P_Y, flip=True))
+lna_row.append(Mos(MOS["XMLNA4"], LNA_X + 8.4, P_Y, flip=True, mirror=True))
+lna_row.append(Mos(LNA_P, LNA_X + 13.3, P_Y, flip=True, mirror=True))
 dummy_west, xmlna3, xmld, xmlna4, dummy_east = lna_row
 shorted(dummy_west)
 shorted(dummy_east)
