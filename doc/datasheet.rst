@@ -501,3 +501,4 @@ signoff/pending with the items below, which are not rows of signoff.
   LNA alone at tt and 6.1 dB at ss_hot (section 4). The LNA sets 6 to 12 % of
   the cascade, so the model's cascade still agrees with the transistors
   within 0.42 dB, but the cause of the LNA's difference was not located.
+* The charge-pump PLL that is to make the LO from REF is not built yet.
