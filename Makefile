@@ -86,9 +86,12 @@ build/pf_seq_cells.spice: build/pf_seq.json tools/seq_spice.py
 # the interpreter that carries the klayout module
 PYTHON_EXE ?= $(PYTHON)
 
+# The kit's PCell library writes its preprocessed modules to fixed names in
+# the temporary folder and deletes them, so two scripts run at once race
+# there: each run gets a folder of its own.
 build/gds/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds
-	$(PYTHON_EXE) $< $@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) $< $@; rc=$$?; rm -rf $$tmp; exit $$rc
 
 clean:
 	rm -f build/pf_seq.vvp build/pf_seq_tb.vvp build/pf_seq.json build/pf_seq_gates.v \

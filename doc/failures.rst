@@ -463,3 +463,15 @@ A 0.38 um drain landing joined by a 0.3 um wire to a via landing 0.16 um
 away left a 0.04 um step on each side, which the deck reads as a notch under
 rule M2.b (eight errors). Those short joins are now 0.38 um wide, like the
 landings.
+
+8.3 Two layout scripts racing in the temporary folder
+-----------------------------------------------------
+The CI run of 5abb90d failed its deq_left_out fault: the fault's build of
+pf_core.gds and the kick_cap_to_ground build of pf_bias.gds ran at the same
+time, and the kit's PCell library, which writes each preprocessed PCell
+module to a fixed name in the temporary folder and deletes it after loading,
+found its file already deleted by the other script. ``signoff run --only
+faults`` in a clean clone of the same commit then failed the other build,
+pf_bias.gds, with FileNotFoundError on /tmp/SVaricap_code_pre.py. The same race can hit ``make -j`` over the layouts. Each
+layout script now runs with a temporary folder of its own (Makefile, rule
+for build/gds/%.gds).
