@@ -19,9 +19,9 @@ pf_bias start-up from an enable edge and from supply ramps
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-xen   en    lna_en mx_en bb_en vdd_en 0 pf_bias
-xfast vdd_f lna_f  mx_f  bb_f  vdd_f  0 pf_bias
-xslow vdd_s lna_s  mx_s  bb_s  vdd_s  0 pf_bias
+xen   en    lna_en mx_en bb_en cp_en vdd_en 0 pf_bias
+xfast vdd_f lna_f  mx_f  bb_f  cp_f  vdd_f  0 pf_bias
+xslow vdd_s lna_s  mx_s  bb_s  cp_s  vdd_s  0 pf_bias
 
 * ----------------------------------------------------------------------------
 * Supplies and enable

@@ -37,7 +37,7 @@ Rswn     swns     swn      100
 Xcoils   rfin lg ls drn vdd secp secn ct 0                       pf_coils
 Xcore    lg ls drn secp secn ct swp swn ifxp ifxn gt0 gt1 iblna ibmx en pre
 +        vdd vdd 0                                               pf_core
-Xbias    en iblna ibmx ibbb vdd 0                                pf_bias
+Xbias    en iblna ibmx ibbb ibcp vdd 0                           pf_bias
 Xbbsf    ifxp ifxn ifp ifn ibbb en clamp vdd 0                   pf_bbsf
 Rload    ifp      ifn      2k
 Cloadp   ifp      0        1p

@@ -50,7 +50,7 @@ Vgate    gl       0        0.5
 Xcl      0 lgl lsl drnl vddl secpl secnl ctl 0                    pf_coils
 Xcorel   lgl lsl drnl secpl secnl ctl lop lon ifxpl ifxnl gt0 gt1 gl ibmxl en pre
 +        vddl vdd 0                                               pf_core
-Xbiasl   en iblnal ibmxl ibbbl vdd 0                              pf_bias
+Xbiasl   en iblnal ibmxl ibbbl ibcpl vdd 0                        pf_bias
 Rdumpl   iblnal   0        1k
 
 * ============================================================================
@@ -59,7 +59,7 @@ Rdumpl   iblnal   0        1k
 Vdiff    vdm      0        0
 Xcorem   lgm lsm drnm secpm secnm ctm lop lon ifxpm ifxnm gt0 gt1 iblnam ibmxm en pre
 +        vdd vdd 0                                                pf_core
-Xbiasm   en iblnam ibmxm ibbbm vdd 0                              pf_bias
+Xbiasm   en iblnam ibmxm ibbbm ibcpm vdd 0                        pf_bias
 Xbbsfm   ifxpm ifxnm ifpm ifnm ibbbm en clamp vdd 0               pf_bbsf
 Rloadm   ifpm     ifnm     2k
 Rlgm     lgm      0        1k
@@ -77,7 +77,7 @@ Vbbd     vdb      0        0 ac 1
 Epb      inpb     bbcm     vdb      0        0.5
 Enb      innb     bbcm     vdb      0        -0.5
 Xbbsfb   inpb innb outpb outnb ibbbb en clamp vdd 0               pf_bbsf
-Xbiasb   en iblnab ibmxb ibbbb vdd 0                              pf_bias
+Xbiasb   en iblnab ibmxb ibbbb ibcpb vdd 0                        pf_bias
 Rloadb   outpb    outnb    2k
 Cloadpb  outpb    0        1p
 Cloadnb  outnb    0        1p

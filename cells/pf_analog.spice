@@ -10,7 +10,9 @@ Xcore    lg ls drn secp secn ct swp swn ifxp ifxn GT0 GT1 iblna ibmx EN PRE
 +        VDDLNA VDDMX VSS                                          pf_core
 Xlobuf   LOP LON PD swp swn VDDLO VSS                             pf_lobuf
 Xbbsf    ifxp ifxn IFP IFN ibbb EN CLAMP VDDBB VSS                pf_bbsf
-Xbias    EN iblna ibmx ibbb VDDA VSS                              pf_bias
+Xbias    EN iblna ibmx ibbb ibcp VDDA VSS                         pf_bias
+
+* ibcp, the charge pump's reference, stays open until pf_pll joins the macro
 
 * wiring between blocks
 Cwswp    swp      VSS  20f

@@ -2,7 +2,7 @@
 * pf_bias.spice   Beta-multiplier bias with start-up and power-down
 * ----------------------------------------------------------------------------
 
-.subckt pf_bias EN IB_LNA IB_MX IB_BB VDDA VSS
+.subckt pf_bias EN IB_LNA IB_MX IB_BB IB_CP VDDA VSS
 
 * ----------------------------------------------------------------------------
 * Core
@@ -24,6 +24,7 @@ XM4     PG     PG   VDDA   VDDA   sg13_lv_pmos w=4u   l=0.5u ng=1    $ unit fing
 * ----------------------------------------------------------------------------
 XMMX    IB_MX  PG   VDDA   VDDA   sg13_lv_pmos w=8u   l=0.5u ng=2    $ two units, the mixer replica runs at 1/6
 XMBB    IB_BB  PG   VDDA   VDDA   sg13_lv_pmos w=12u  l=0.5u ng=3    $ three units, one sink finger of five
+XMCP    IB_CP  PG   VDDA   VDDA   sg13_lv_pmos w=4u   l=0.5u ng=1    $ one unit, the PLL's charge pump reference
 
 * LNA mirror, 600 uA into one of M1's five fingers
 * A second mirror from NG keeps 30 more PMOS units off PG, which would slow

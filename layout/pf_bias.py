@@ -51,8 +51,8 @@ VDDA_LOW, VDDA_Y = 24.6, 39.9
 
 TRACK = {}
 for index, net in enumerate(("NR", "TAIL", "NG", "PG", "START", "KICK", "FOOT", "ENB",
-                             "EN", "PL", "IB_MX", "IB_BB", "IB_LNA")):
-    TRACK[net] = 7.8 + 0.8 * index
+                             "EN", "PL", "IB_MX", "IB_BB", "IB_LNA", "IB_CP")):
+    TRACK[net] = 7.8 + 0.75 * index
 
 ends = {net: [] for net in TRACK}
 verticals = []
@@ -189,8 +189,9 @@ for name, (drain, gate, source) in CONNECT_N.items():
 # ============================================================================
 # PG mirror, one common-centroid row with a dummy at each end
 # ============================================================================
-# order: dummy, MX, BB, M3, BB, M4, BB, MX, dummy
-ROW = ("dummy", "IB_MX", "IB_BB", "NG", "IB_BB", "PG", "IB_BB", "IB_MX", "dummy")
+# order: dummy, MX, BB, M3, BB, M4, BB, MX, CP, dummy
+# The pump's unit needs no centroid, so it sits at the east end.
+ROW = ("dummy", "IB_MX", "IB_BB", "NG", "IB_BB", "PG", "IB_BB", "IB_MX", "IB_CP", "dummy")
 pg_row = []
 for index, net in enumerate(ROW):
     device = Mos(UNIT_P, 3.0 + 2.2 * index, P_Y, flip=True, mirror=index > 4)
@@ -302,12 +303,12 @@ route((x, y), 3, "START")
 # Tracks, ports and probed nets
 # ============================================================================
 ends["EN"].append(WEST)
-for net in ("IB_MX", "IB_BB", "IB_LNA"):
+for net in ("IB_MX", "IB_BB", "IB_LNA", "IB_CP"):
     ends[net].append(EAST)
 for net, y in TRACK.items():
     wire(2, min(ends[net]), y, max(ends[net]), y)
 label(2, WEST + 0.3, TRACK["EN"], "EN")
-for net in ("IB_MX", "IB_BB", "IB_LNA"):
+for net in ("IB_MX", "IB_BB", "IB_LNA", "IB_CP"):
     label(2, EAST - 0.3, TRACK[net], net)
 for net in ("NR", "TAIL", "NG", "PG", "PL", "START", "KICK", "FOOT", "ENB"):
     label(2, min(ends[net]) + 0.3, TRACK[net], net)
