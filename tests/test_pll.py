@@ -1,0 +1,218 @@
+# ----------------------------------------------------------------------------
+# test_pll.py   Known-answer tests of the PLL loop model
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from potash import pll
+
+N = 122
+F_REF = 20e6
+F_LOCK = N * F_REF
+ICP = 20e-6
+KVCO = 0.7e9
+
+
+def second_order(r2=55e3, c1=12e-12):
+    """R2 and C1 alone: C2, R3 and C3 are made too small to matter."""
+    return pll.Filter(r2=r2, c1=c1, c2=c1 * 1e-6, r3=1e-3, c3=1e-18)
+
+
+def closed_form(r2=55e3, c1=12e-12, icp=ICP, kvco=KVCO):
+    """Crossover (Hz) and phase margin of G = K (1 + s R C) / (s^2 C), where
+    K = (Icp / 2 pi) (2 pi Kvco) / N."""
+    k = icp * kvco / N
+    a = (k * r2 * c1) ** 2
+    omega = math.sqrt((a + math.sqrt(a * a + 4 * k * k * c1 * c1)) / (2 * c1 * c1))
+    return omega / (2 * math.pi), math.degrees(math.atan(omega * r2 * c1))
+
+
+def linear_tuning(kvco=1e9, v_lock=0.6):
+    vctrl = np.linspace(0, 1.2, 13)
+    return pll.Tuning(vctrl, F_LOCK + kvco * (vctrl - v_lock))
+
+
+def flat_pump(current=ICP):
+    vctrl = np.linspace(0, 1.2, 13)
+    return pll.Pump(vctrl, np.full(13, current), np.full(13, current))
+
+
+# ============================================================================
+# Linear loop
+# ============================================================================
+
+def test_second_order_crossover_and_margin():
+    expected_fc, expected_pm = closed_form()
+    loop_filter = second_order()
+    assert pll.crossover(ICP, KVCO, N, loop_filter) == pytest.approx(expected_fc, rel=1e-4)
+    assert pll.phase_margin(ICP, KVCO, N, loop_filter) == pytest.approx(expected_pm, abs=0.05)
+
+
+def test_crossover_moves_with_pump_current():
+    # doubling Icp must give the closed form's new crossover, not the old one
+    expected_fc, _ = closed_form(icp=2 * ICP)
+    assert pll.crossover(2 * ICP, KVCO, N, second_order()) == pytest.approx(expected_fc, rel=1e-4)
+    assert expected_fc > 1.5 * closed_form()[0]
+
+
+def test_third_pole_costs_margin():
+    plain = pll.phase_margin(ICP, KVCO, N, second_order())
+    third = pll.Filter(r2=55e3, c1=12e-12, c2=0.6e-12, r3=10e3, c3=1.6e-12)
+    assert pll.phase_margin(ICP, KVCO, N, third) < plain - 5
+
+
+def test_filter_shares_charge():
+    # a pulse of charge ends spread over the three capacitors
+    loop_filter = pll.Filter(r2=55e3, c1=12e-12, c2=0.6e-12, r3=10e3, c3=1.6e-12)
+    step = pll._Step(loop_filter)
+    x = step(np.zeros(3), 20e-6, 10e-9)
+    for _ in range(200):
+        x = step(x, 0.0, 100e-9)
+    assert x == pytest.approx(np.full(3, 20e-6 * 10e-9 / loop_filter.capacitance()), rel=1e-6)
+
+
+def test_filter_rejects_garbled_values():
+    for bad in (0.0, -1e3, float("nan")):
+        with pytest.raises(pll.PllError):
+            pll.Filter(r2=bad, c1=12e-12, c2=0.6e-12, r3=10e3, c3=1.6e-12)
+
+
+def test_no_crossover_fails():
+    with pytest.raises(pll.PllError):
+        pll.crossover(1e-15, KVCO, N, second_order())
+
+
+# ============================================================================
+# Measured tables
+# ============================================================================
+
+def test_tuning_voltage_and_slope():
+    tuning = pll.Tuning([0.0, 0.5, 1.0], [2.3e9, 2.4e9, 2.6e9])
+    assert tuning.voltage(2.45e9) == pytest.approx(0.625)
+    assert tuning.kvco(0.2) == pytest.approx(0.2e9)
+    assert tuning.kvco(0.7) == pytest.approx(0.4e9)
+
+
+def test_tuning_rejects_garbled_tables():
+    with pytest.raises(pll.PllError):
+        pll.Tuning([0.0, 0.5, 1.0], [2.3e9, 2.6e9, 2.4e9])
+    with pytest.raises(pll.PllError):
+        pll.Tuning([0.0, 0.5], [2.3e9, 2.6e9])
+    with pytest.raises(pll.PllError):
+        pll.Tuning([0.0, 0.5, 1.0], [2.3e9, float("nan"), 2.6e9])
+    with pytest.raises(pll.PllError):
+        pll.Tuning([0.0, 0.5, 1.0, 1.2], [2.3e9, 2.4e9, 2.6e9])
+    with pytest.raises(pll.PllError):
+        pll.Tuning([0.0, 0.5, 1.0], [2.3e9, 2.4e9, 2.6e9]).voltage(2.7e9)
+
+
+def test_pump_signs_and_garbled_table():
+    pump = pll.Pump([0.0, 0.6, 1.2], [10e-6, 20e-6, 30e-6], [30e-6, 22e-6, 10e-6])
+    assert pump.current(0.6, True, False) == pytest.approx(20e-6)
+    assert pump.current(0.6, False, True) == pytest.approx(-22e-6)
+    assert pump.nominal(0.6) == pytest.approx(21e-6)
+    with pytest.raises(pll.PllError):
+        pll.Pump([0.0, 0.6, 1.2], [10e-6, -20e-6, 30e-6], [30e-6, 22e-6, 10e-6])
+
+
+# ============================================================================
+# Acquisition
+# ============================================================================
+
+def first_order_filter(r2):
+    """C1 so large that it holds, and C2, C3 so small that the pump node
+    follows Icp R2 at once: the VCO steps by Kvco Icp R2 during each pulse."""
+    return pll.Filter(r2=r2, c1=1.0, c2=1e-16, r3=1.0, c3=1e-16)
+
+
+@pytest.mark.parametrize("first_ref, sign", [(0.25 / F_REF, 1), (1.25 / F_REF, -1)])
+def test_first_order_lock_decays_by_known_ratio(first_ref, sign):
+    # Each pulse of width e moves the next divider edge by Kvco Icp R2 e / f,
+    # so the phase error shrinks by 1 - Kvco Icp R2 / f every period. The
+    # divider starts at zero, so a late first REF edge makes it lead.
+    kvco, r2 = 1e9, 5e3
+    ratio = 1 - kvco * ICP * r2 / F_LOCK
+    record = pll.acquire(linear_tuning(kvco), flat_pump(), first_order_filter(r2), N, F_REF,
+                         v_start=0.6, t_stop=3e-6, first_ref=first_ref)
+    count = min(len(record.ref_edges), len(record.div_edges)) - 1
+    error = record.div_edges[:count] - record.ref_edges[:count]
+    assert np.all(np.sign(error[:30]) == sign)
+    measured = error[11:31] / error[10:30]
+    assert measured == pytest.approx(np.full(20, ratio), rel=2e-3)
+
+
+def test_second_order_acquisition_locks():
+    # start 0.1 V off the locked point, a loop of about 1 MHz locks in a few us
+    third = pll.Filter(r2=55e3, c1=12e-12, c2=0.6e-12, r3=10e3, c3=1.6e-12)
+    record = pll.acquire(linear_tuning(0.7e9), flat_pump(), third, N, F_REF,
+                         v_start=0.5, t_stop=10e-6)
+    locked_at, phase, ppm = pll.lock_time(record.ref_edges, record.div_edges, N, F_REF,
+                                          phase_band=1e-9, ppm_band=100)
+    assert 0.5e-6 < locked_at < 8e-6
+    assert record.vctrl[-1] == pytest.approx(0.6, abs=2e-3)
+
+
+def test_divider_above_range_pumps_to_the_rail():
+    # a divider that drops counts above 2.45 GHz leaves only REF edges, so
+    # VCTRL runs up once the VCO passes it
+    third = pll.Filter(r2=55e3, c1=12e-12, c2=0.6e-12, r3=10e3, c3=1.6e-12)
+    record = pll.acquire(linear_tuning(0.7e9), flat_pump(), third, N, F_REF,
+                         v_start=0.7, t_stop=6e-6, divider_max=2.45e9)
+    assert record.vctrl[-1] > 1.15
+
+
+# ============================================================================
+# Lock judged from edge times
+# ============================================================================
+
+def edges(errors, start=100e-9):
+    ref = start + np.arange(len(errors) + 2) / F_REF
+    div = ref[1:len(errors) + 1] + np.asarray(errors)
+    return ref, div
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_time_from_decaying_error(sign):
+    # errors halve every period from 64 ns, so they are below 1 ns from edge 7
+    # on, but a divider period stays e_k / T_ref away from the reference's,
+    # which is under 100 ppm only from edge 14 on (3.9 ps)
+    errors = sign * 64e-9 * 0.5 ** np.arange(24)
+    ref, div = edges(errors)
+    locked_at, phase, _ = pll.lock_time(ref, div, N, F_REF, phase_band=1e-9, ppm_band=100)
+    assert locked_at == pytest.approx(div[14])
+    assert np.sign(phase) == sign
+
+
+def test_lock_time_picks_the_last_miss():
+    # a late slip after an early good run sets the lock time after the slip
+    errors = np.concatenate([np.zeros(10), [3e-9], np.zeros(10)])
+    ref, div = edges(errors)
+    locked_at, _, _ = pll.lock_time(ref, div, N, F_REF, phase_band=1e-9, ppm_band=100)
+    assert locked_at == pytest.approx(div[12])
+
+
+def test_lock_time_fails_unlocked_or_garbled():
+    ref, div = edges(np.full(20, 5e-9))
+    with pytest.raises(pll.PllError):
+        pll.lock_time(ref, div, N, F_REF, phase_band=1e-9, ppm_band=100)
+    ref, div = edges(np.zeros(20))
+    with pytest.raises(pll.PllError):
+        pll.lock_time(ref, div[::-1], N, F_REF, phase_band=1e-9, ppm_band=100)
+    with pytest.raises(pll.PllError):
+        pll.lock_time(ref[:3], div[:2], N, F_REF, phase_band=1e-9, ppm_band=100)
+
+
+# ============================================================================
+# Phase noise estimate
+# ============================================================================
+
+def test_leeson_slope_and_floor():
+    # 20 dB a decade inside the tank's half bandwidth, the floor far outside
+    near = pll.leeson(1e5, 2.44e9, 10, 1e-3)
+    far = pll.leeson(1e6, 2.44e9, 10, 1e-3)
+    assert near - far == pytest.approx(20, abs=0.1)
+    floor = 10 * math.log10(2 * 2 * pll.BOLTZMANN * 300 / 1e-3)
+    assert pll.leeson(1e10, 2.44e9, 10, 1e-3) == pytest.approx(floor, abs=0.01)
