@@ -240,6 +240,28 @@ def acquire(tuning, pump, loop_filter, n, f_ref, v_start, t_stop,
     return Acquisition(np.array(ref_edges), np.array(div_edges), np.array(times), np.array(vctrl))
 
 
+def read_edges(path, offset=0.0):
+    """REF and divider edge times from lines 'ref_edge T' and 'div_edge T',
+    less offset. Any other line fails."""
+    ref, div = [], []
+    try:
+        with open(path) as stream:
+            lines = stream.readlines()
+    except OSError as error:
+        raise PllError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        try:
+            kind, value = words
+            value = float(value)
+        except ValueError:
+            raise PllError(f"{path}: line {number} is not an edge: {line.strip()}") from None
+        if kind not in ("ref_edge", "div_edge") or not math.isfinite(value):
+            raise PllError(f"{path}: line {number} is not an edge: {line.strip()}")
+        (ref if kind == "ref_edge" else div).append(value - offset)
+    return np.array(ref), np.array(div)
+
+
 def lock_time(ref_edges, div_edges, n, f_ref, phase_band, ppm_band):
     """First divider edge from which every PFD pulse is narrower than
     phase_band and every divider period within ppm_band of the reference's.

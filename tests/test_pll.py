@@ -205,6 +205,28 @@ def test_lock_time_fails_unlocked_or_garbled():
         pll.lock_time(ref[:3], div[:2], N, F_REF, phase_band=1e-9, ppm_band=100)
 
 
+def test_read_edges(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("ref_edge 3.125e-07\ndiv_edge 3.4e-07\nref_edge 3.625E-07\n")
+    ref, div = pll.read_edges(path, offset=300e-9)
+    assert ref == pytest.approx([12.5e-9, 62.5e-9])
+    assert div == pytest.approx([40e-9])
+
+
+@pytest.mark.parametrize("text", ["ref_edge\n", "div_edge 1e-7 2e-7\n", "vco_edge 1e-7\n",
+                                  "div_edge nan\n", "ref_edge 1.2.3\n"])
+def test_read_edges_fails_on_garbled_lines(tmp_path, text):
+    path = tmp_path / "edges.txt"
+    path.write_text("ref_edge 1e-7\n" + text)
+    with pytest.raises(pll.PllError):
+        pll.read_edges(path)
+
+
+def test_read_edges_fails_without_file(tmp_path):
+    with pytest.raises(pll.PllError):
+        pll.read_edges(tmp_path / "missing.txt")
+
+
 # ============================================================================
 # Phase noise estimate
 # ============================================================================
