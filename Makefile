@@ -110,7 +110,7 @@ crossings: all
 # Long transistor runs and datasheet plots, outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: twotone gain_trim plots
+.PHONY: twotone gain_trim plots pll_lock pll_codes
 
 twotone: deps all
 	$(PYTHON) tools/twotone.py
@@ -120,3 +120,9 @@ gain_trim: deps all
 
 plots: deps all
 	$(PYTHON) tools/plot_datasheet.py
+
+pll_lock: deps all
+	$(PYTHON) tools/pll_lock.py
+
+pll_codes: deps all
+	$(PYTHON) tools/pll_codes.py

@@ -63,8 +63,10 @@ class Pump:
 
     def __init__(self, vctrl, up, down):
         self.vctrl, self.up, self.down = _table("pump", vctrl, up, down)
-        if np.any(self.up < 0) or np.any(self.down < 0):
-            raise PllError("pump: a current magnitude is negative")
+        # at the rails a source leaks a little backwards, so only a table
+        # that is negative over most of its range has its sign swapped
+        if np.median(self.up) <= 0 or np.median(self.down) <= 0:
+            raise PllError("pump: the up or down current runs the wrong way")
 
     def current(self, v, up, down):
         """Current into the filter, up positive."""

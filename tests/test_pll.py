@@ -115,7 +115,12 @@ def test_pump_signs_and_garbled_table():
     assert pump.current(0.6, False, True) == pytest.approx(-22e-6)
     assert pump.nominal(0.6) == pytest.approx(21e-6)
     with pytest.raises(pll.PllError):
-        pll.Pump([0.0, 0.6, 1.2], [10e-6, -20e-6, 30e-6], [30e-6, 22e-6, 10e-6])
+        pll.Pump([0.0, 0.6, 1.2], [10e-6, -20e-6, -30e-6], [30e-6, 22e-6, 10e-6])
+    with pytest.raises(pll.PllError):
+        pll.Pump([0.0, 0.6, 1.2], [10e-6, 20e-6, 30e-6], [-30e-6, -22e-6, -10e-6])
+    # a little leakage the wrong way at a rail is measured, not garbled
+    leaky = pll.Pump([0.0, 0.6, 1.2], [20e-6, 20e-6, -0.5e-9], [-0.4e-9, 20e-6, 20e-6])
+    assert leaky.current(1.2, True, False) == pytest.approx(-0.5e-9)
 
 
 # ============================================================================
