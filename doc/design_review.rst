@@ -203,7 +203,8 @@ gives the five findings and what covers each in this project.
 The built circuit was reviewed again by reading its netlists, benches,
 waveforms and datasheet, by a clean-clone CI run and by runs of its own
 benches with other stimuli. Three of the findings concern the front end and
-are listed below. The other five concern the PLL that is not built yet.
+are listed below. The others concern the PLL and are listed in section 4,
+where DR25 appears again for the PLL's share of the CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +251,92 @@ are listed below. The other five concern the PLL that is not built yet.
      - CPU time of each configuration in the README, and the ci_cpu line
        of signoff/pending while the budget is not met
 
+
+4. Review of the PLL plan
+=========================
+
+The same review read the plan for the PLL that is to make the LO from REF
+and found the faults below in its first version, which used a
+current-starved ring. The plan now answers them with an LC VCO, a separate
+PLLPD pin and a loop model that steps through measured block data. The
+first cut of the PLL is built on schematics and locks at tt. The table
+below gives what covers each finding, or that it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - A current-starved ring moves 1.9 times in frequency from ss_cold to
+       ff_cold at one control voltage, so no single band covers every
+       corner.
+     - serious
+     - LC VCO (pf_vco) with a lumped 5 nH coil of Q 10. A third of the
+       tank is cap_cmim, whose corner moves against the MOS capacitance,
+       so one varactor band covers every corner without a capacitor bank.
+     - rows vco_range_low and vco_range_high at the four corners (vco
+       bench). The crossings are not run for the PLL yet
+       (signoff/pending).
+   * - DR22
+     - The ring's Kvco of 4 to 11.5 GHz/V leaves 8.5 to 37 degrees of
+       phase margin with the fixed filter.
+     - serious
+     - Kvco of the LC tank, 0.4 to 1 GHz/V, and a filter sized for about
+       1 MHz and 60 degrees at the typical Icp and Kvco. The model takes
+       Icp, Kvco at the locked VCTRL and the fitted filter from block runs
+       at each corner.
+     - rows vco_gain and loop_phase_margin at the four corners (vco and
+       pll_model benches). The sampled loop's margin, less half a REF
+       period of delay, is printed beside it.
+   * - DR23
+     - In PLL mode RDY waited for a lock count of up to 10 us, and a fixed
+       count raises RDY at a corner that has not locked.
+     - serious
+     - PLLPD powers the PLL on its own, so it can lock ahead of the front
+       end. A lock detector gates RDY in PLL mode.
+     - pf_pll has its own PLLPD pin. The lock detector pf_lock, the PLL
+       mode of pf_seq and the PLL-mode wake run are not built yet
+       (signoff/pending).
+   * - DR24
+     - During acquisition the VCO overshoots, a divider tested only near
+       2.48 GHz drops counts, and VCTRL stays at the rail.
+     - serious
+     - VCTRL is preset to mid-supply in power-down. The divider is driven
+       by the VCO at VCTRL = VDD, its fastest, and must count exactly N.
+       The model steps the loop in time through the measured f(VCTRL) and
+       pump currents, which fall off at the rails.
+     - rows divider_count and lock_time at the four corners (div and
+       pll_model benches), ``make pll_lock`` at tt (doc/pll_lock.rst).
+       Acquisition on transistors at the other corners is not built yet.
+   * - DR25
+     - A closed-loop run and the divider at every code cost as much as
+       several receive runs, in a CI run that is already over its CPU
+       budget.
+     - serious
+     - Few wide fingers, short block benches, and the closed loop and the
+       divider codes as make targets outside CI.
+     - CPU time of each PLL bench in the README, section 5
+   * - DR26
+     - N = 120 + CH with CH up to 4 puts the channel at 2.49 GHz.
+     - minor
+     - CH[1:0], N = 120 to 123, an LO of 2.40 to 2.46 GHz.
+     - ``make pll_codes`` at tt (doc/pll_codes.rst)
+   * - DR27
+     - LO paths gated by PD alone: in PLL mode a parked or floating LO pin
+       holds the unused NOR at mid-rail or toggles the switches.
+     - minor
+     - Each LO path of pf_lobuf gated by PD and LOSEL.
+     - Not built yet: pf_lobuf has no LOSEL path (signoff/pending).
+   * - DR28
+     - A closed-loop run started at the locked VCTRL begins at an arbitrary
+       divider phase, and a noiseless tank may not start.
+     - minor
+     - The closed-loop run starts from PLLPD falling and is judged on its
+       tail. The VCO benches and the closed-loop run start the tank with a
+       short current pulse.
+     - ``make pll_lock`` (doc/pll_lock.rst), vco bench
