@@ -33,24 +33,29 @@ Xdiv   outp ch0 ch1 pd divout vddd 0      pf_divider
 Coutn  outn   0  40f
 Cpfd   divout 0  10f
 
-* The tank starts from its own noise only after tens of ns at ss_cold, so a
-* 3 mA pulse starts it. The chain leaves power-down with the kick, as it does
-* in the PLL, and sees the VCO's first runt edges.
+* A kick of 1 mA for 100 ps left the squarers idle for 5 ns at ss_cold, so the
+* kick is 3 mA for 150 ps. The chain leaves power-down with the kick, as it
+* does in the PLL, and sees the VCO's first runt edges.
 Ikick  0 lp  PULSE(0 3m 0.1n 20p 20p 150p 1)
 
-.tran 3p {t_stop} 0 3p
+* A 5 ps step with reltol 1e-3 counts the same and reads the VCO 0.14 % low
+* against a 3 ps step with reltol 1e-4, at half the CPU.
+.tran 5p {t_stop} 0 5p
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 .control
 save v(vddd) v(outp) v(divout) i(vdiv)
+option reltol=1e-3
 run
 
 let vmid   = v(vddd)[0]/2
 let n_code = 120 + 2*ch1 + ch0
 
-* one chain cycle, after every cell has passed its first MODOUT pulse
+* one chain cycle
+* The first DIVOUT rise comes about 58 input periods after power-down, once
+* cells 5 to 3 have each sent their first MODOUT pulse.
 let t_a = -1
 let t_b = -1
 meas tran t_a when v(divout)=$&vmid rise=1

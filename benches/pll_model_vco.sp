@@ -19,22 +19,19 @@ Ikick  lp     ln  PULSE(0 1m 2.5n 20p 20p 150p 1)
 
 * 0.05 V apart where 2.44 GHz falls at every corner
 Vctrl  vctrl  0  PWL(0 {vdd/2}  1n {vdd/2}  1.3n 0
-+  {tfirst+1*tseg} 0      {tfirst+1*tseg+tramp} 0.1
-+  {tfirst+2*tseg} 0.1    {tfirst+2*tseg+tramp} 0.2
-+  {tfirst+3*tseg} 0.2    {tfirst+3*tseg+tramp} 0.3
-+  {tfirst+4*tseg} 0.3    {tfirst+4*tseg+tramp} 0.4
-+  {tfirst+5*tseg} 0.4    {tfirst+5*tseg+tramp} 0.5
-+  {tfirst+6*tseg} 0.5    {tfirst+6*tseg+tramp} 0.6
-+  {tfirst+7*tseg} 0.6    {tfirst+7*tseg+tramp} 0.65
-+  {tfirst+8*tseg} 0.65   {tfirst+8*tseg+tramp} 0.7
-+  {tfirst+9*tseg} 0.7    {tfirst+9*tseg+tramp} 0.75
-+  {tfirst+10*tseg} 0.75   {tfirst+10*tseg+tramp} 0.8
-+  {tfirst+11*tseg} 0.8    {tfirst+11*tseg+tramp} 0.85
-+  {tfirst+12*tseg} 0.85   {tfirst+12*tseg+tramp} 0.9
-+  {tfirst+13*tseg} 0.9    {tfirst+13*tseg+tramp} 0.95
-+  {tfirst+14*tseg} 0.95   {tfirst+14*tseg+tramp} 1.0
-+  {tfirst+15*tseg} 1.0    {tfirst+15*tseg+tramp} 1.1
-+  {tfirst+16*tseg} 1.1    {tfirst+16*tseg+tramp} {vdd})
++  {tfirst+1*tseg} 0      {tfirst+1*tseg+tramp} 0.2
++  {tfirst+2*tseg} 0.2    {tfirst+2*tseg+tramp} 0.4
++  {tfirst+3*tseg} 0.4    {tfirst+3*tseg+tramp} 0.5
++  {tfirst+4*tseg} 0.5    {tfirst+4*tseg+tramp} 0.6
++  {tfirst+5*tseg} 0.6    {tfirst+5*tseg+tramp} 0.65
++  {tfirst+6*tseg} 0.65   {tfirst+6*tseg+tramp} 0.7
++  {tfirst+7*tseg} 0.7    {tfirst+7*tseg+tramp} 0.75
++  {tfirst+8*tseg} 0.75   {tfirst+8*tseg+tramp} 0.8
++  {tfirst+9*tseg} 0.8    {tfirst+9*tseg+tramp} 0.85
++  {tfirst+10*tseg} 0.85   {tfirst+10*tseg+tramp} 0.9
++  {tfirst+11*tseg} 0.9    {tfirst+11*tseg+tramp} 0.95
++  {tfirst+12*tseg} 0.95   {tfirst+12*tseg+tramp} 1.05
++  {tfirst+13*tseg} 1.05   {tfirst+13*tseg+tramp} {vdd})
 
 Xcoil  lp ln vddv  pf_vco_coil
 Xdut   lp ln vctrl pd outp outn vddv 0  pf_vco
@@ -42,14 +39,14 @@ Cloadp outp   0  40f
 Cloadn outn   0  40f
 
 .options method=gear reltol=1e-4
-.tran 4p {tfirst+17*tseg} 0 4p
+.tran 4p {tfirst+14*tseg} 0 4p
 
 .control
 save v(vddv) v(vctrl) v(outp) v(lp) v(ln)
 run
 let v_mid    = 0.5*v(vddv)[0]
 let t_settle = 2e-9
-let points   = 17
+let points   = 14
 
 * frequency at each step over ten OUTP periods, each inside its own window
 let k = 0
@@ -71,8 +68,8 @@ while k < points
 end
 
 * tank amplitude at 0.8 V, near the locked point, for the noise estimate
-let t_from = t_first + 10*t_seg + t_settle
-let t_to   = t_first + 11*t_seg
+let t_from = t_first + 8*t_seg + t_settle
+let t_to   = t_first + 9*t_seg
 let tank = v(lp) - v(ln)
 meas tran tank_peak max tank from=$&t_from to=$&t_to
 meas tran tank_trough min tank from=$&t_from to=$&t_to

@@ -4,16 +4,15 @@
 
 .subckt pf_div23 CKIN MODIN P PD CKOUT MODOUT VDDD VSS
 
-* Both flip-flops are TSPC and carry one inverting gate in their first stage,
-* so each stores that gate's value at the rising edge of clk. The prescaler's
-* own output q is dynamic while clk is low, so it only drives its own gate and
-* the CKOUT inverter. When q drove the next cell's clock gate directly, that
-* gate's output coupled q up to 0.4 V and the chain dropped counts near
-* 3.2 GHz at ss_cold.
-* The next cell is clocked by CKOUT rising, which is q falling, so MODIN has
-* two input periods to return.
-* In power-down clk rests low and q and MODOUT would float, so each gets a
-* pull-down. Every other node is then driven to a rail and CKOUT rests high.
+* Both flip-flops are TSPC with one inverting gate in the first stage, so each
+* stores that gate's value at the rising edge of clk.
+* q floats while clk is low, so it drives only its own gate and the CKOUT
+* inverter. A clock gate hung on q coupled it up to 0.4 V, and the chain
+* counted 124 for 122 near 3.2 GHz at ss_cold.
+* The next cell is clocked by CKOUT rising, so MODIN has two input periods to
+* return.
+* In power-down clk rests low, and q and MODOUT get pull-downs because they
+* would float. CKOUT then rests high.
 
 * ----------------------------------------------------------------------------
 * Clock gate, clk = CKIN and not PD
@@ -60,7 +59,7 @@ XMIN   modin_b MODIN   VSS    VSS   sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * first stage
 * m_x must be high before clk rises and must stay high until m_y has fallen,
-* because CKOUT rises three gates after the edge and pulls m_x down. The wide
+* because CKOUT rises two gates after that edge and pulls m_x down. The wide
 * pull-up and the strong precharged stage win both races.
 XMMP1  m_a     modin_b VDDD   VDDD  sg13_lv_pmos w=2u   l=0.13u ng=1
 XMMP2  m_b     CKOUT   m_a    VDDD  sg13_lv_pmos w=2u   l=0.13u ng=1

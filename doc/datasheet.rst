@@ -133,8 +133,8 @@ seq_route         at most 0                 0                 0           tt    
 ---------------
 
 The design's own rows hold the headroom, calibration, start-up, mismatch and
-power-up cases of the plan review (doc/design_review.rst), and the LNA
-current of the power budget. The last four rows are judged in each drawn
+power-up cases of the plan review (doc/design_review.rst), the LNA
+current of the power budget, and the PLL's rows (section 10). The last four rows are judged in each drawn
 block's own configuration (signoff/pf_core.toml, pf_lobuf.toml, pf_bbsf.toml
 and pf_bias.toml) on that block alone.
 
@@ -291,7 +291,7 @@ Mixer IIP3, model from its two-tone run  498 mV        500 mV
 The model's chain IIP3 is within 0.42 dB of the transistors at both
 corners, and the transistors meet the row's -20 dBm with 4 dB to spare at
 tt. The LNA's static term is 3.7 to 6.1 dB optimistic, but the LNA sets only
-6 to 12 % of the cascade. That is listed in section 12.
+6 to 12 % of the cascade. That is listed in section 13.
 
 5. Gain trim
 ============
@@ -428,7 +428,63 @@ Drawn blocks in all  27,094 um2
 
 .. image:: pf_bias_layout.png
 
-10. Planted faults
+10. PLL, first cut
+==================
+
+A charge-pump PLL is to make the 2.44 GHz LO from the 20 MHz REF. Its first
+cut is built on schematics and simulated beside the front end. It is not
+joined to the front end yet, so the macro still takes its LO from LOP and
+LON.
+
+REF passes an OR2 with PLLPD into a phase-frequency detector whose reset
+runs through a delay of three inverters, so UP and DN overlap by 280 to
+530 ps and the pump has no dead zone. The current-steering pump mirrors
+IB_CP, one PMOS unit of pf_bias, at a ratio of one, and a unity-gain buffer
+with NMOS and PMOS input pairs holds the idle branch at VCTRL. The third-order
+filter of rppd and cap_cmim (R2 68 kohm, C1 11 pF, C2 0.4 pF, R3 25 kohm,
+C3 0.4 pF) drives the varactors of an NMOS cross-coupled LC VCO, whose coil
+is a lumped 5 nH model of Q 10 with its centre tap on the supply. A third of
+the tank is cap_cmim, whose corner moves against that of the MOS
+capacitance, so one varactor band covers every corner. AC-coupled
+self-biased inverters square each side of the tank. A chain of six TSPC 2/3
+cells divides OUTP by N = 120 + CH[1:0]. While PLLPD is high the pump, the
+buffer, the VCO and the divider are off, and two long diodes in series
+preset VCTRL to near mid-supply.
+
+The level pf_pll has the pins below.
+
+==========  =========  ===========================================================
+Pin         Direction  Function
+==========  =========  ===========================================================
+REF         input      20 MHz reference clock
+PLLPD       input      Power-down of the PLL alone, high turns it off
+CH0, CH1    input      Channel code, N = 120 + 2 CH1 + CH0, code 2 gives 2.44 GHz
+IBCP        input      Pump reference current from IB_CP of pf_bias
+LOP, LON    output     Squared VCO outputs, VSS to VDD
+VDDPLL      supply     1.14 to 1.26 V
+VSS         ground     Common ground
+==========  =========  ===========================================================
+
+The block benches (vco, div, cp) and the loop model bench (pll_model) run
+at the four corners in CI, and their rows are listed in section 3.2. The
+loop model takes f(VCTRL) from a VCO staircase, the pump's up and down
+currents from its DC sweep, and the filter's values fitted to its AC run,
+all at the same corner. It steps the loop in time from the preset with the
+pump currents as measured, which fall off at the rails. Its phase noise is
+an estimate from Leeson's formula with an assumed noise factor of 2 and the
+pump's white noise, without flicker, reference or divider noise. The table
+below gives the main figures at each corner.
+
+.. generated: pll
+
+.. end generated
+
+The closed loop on transistors locks from PLLPD falling at tt
+(doc/pll_lock.rst, ``make pll_lock``), and the divider counts every code at
+tt (doc/pll_codes.rst, ``make pll_codes``). The PLL's open items are listed
+in section 13.
+
+11. Planted faults
 ==================
 
 Each fault below is a patch that signoff applies to a copy of the project.
@@ -443,9 +499,11 @@ deq_left_out        tank de-Q resistor left out of schematic      row iip3 (mode
 kick_cap_to_ground  start-up kick capacitor tied to VSS, in         row bias_startup
                     schematic and layout
 rdy_early           RDY one reference period early                row seq_bench
+pump_down_wide      pump down source 10 % wider than its          row pump_match
+                    reference
 ==================  ============================================  ==================
 
-11. Simulation notes
+12. Simulation notes
 ====================
 
 The sequencer runs in the transient benches as an Icarus Verilog image under
@@ -473,7 +531,7 @@ The noise figure comes from .noise on the LNA with the LO static, and the
 gain and the wake-up come from transients, in which ngspice's devices make no
 noise.
 
-12. Unmet rows and open items
+13. Unmet rows and open items
 =============================
 
 The rows that the last run did not meet are listed below with their figures.
@@ -501,4 +559,13 @@ signoff/pending with the items below, which are not rows of signoff.
   LNA alone at tt and 6.1 dB at ss_hot (section 4). The LNA sets 6 to 12 % of
   the cascade, so the model's cascade still agrees with the transistors
   within 0.42 dB, but the cause of the LNA's difference was not located.
-* The charge-pump PLL that is to make the LO from REF is not built yet.
+* The PLL is a first cut on schematics. It is not joined to the front end:
+  the LOSEL path of pf_lobuf, the PLLPD, CH and LOSEL pins of the macro, the
+  lock detector pf_lock, the PLL mode of the sequencer and the bias running
+  while only the PLL is awake are not built. Its leaves are not drawn.
+* The PLL's closed loop on transistors has run at tt only, and its rows
+  have not been run at the crossing corners. No row holds its power-down
+  current yet.
+* The VCO tank peaks above VDD on thin-oxide gates, about 1.47 V at tt and
+  1.58 V at ff_cold, from the VCO's design runs. No reliability check has
+  been made.

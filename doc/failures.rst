@@ -475,3 +475,92 @@ faults`` in a clean clone of the same commit then failed the other build,
 pf_bias.gds, with FileNotFoundError on /tmp/SVaricap_code_pre.py. The same race can hit ``make -j`` over the layouts. Each
 layout script now runs with a temporary folder of its own (Makefile, rule
 for build/gds/%.gds).
+
+9. PLL
+======
+
+9.1 VCO tank at 7.45 GHz
+------------------------
+The first varactors were about a tenth of the capacitance that a 5 nH coil
+needs at 2.44 GHz (1.7 pF a side). The tank was resized for it.
+
+9.2 VCO tuning curve too steep and moved by the corner
+------------------------------------------------------
+With cap_cmim at 56 % of the tank, its corner overcompensated the MOS
+capacitance corner, and ff_cold sat 2 % high, while the variable part gave
+a Kvco near 1 GHz/V. Fixed MOS capacitors now carry most of the constant
+part, cap_cmim a third of the tank, and smaller varactors give 0.5 to
+0.7 GHz/V.
+
+9.3 VCO squarer stuck at ss_hot and ss_cold
+-------------------------------------------
+A first squarer stage with a series power-down PMOS tripped below the
+second stage, and three stages had too little gain for the 0.12 V a side
+that the tank swings at ss_hot. At ss_cold OUTP had no edges from VCTRL = 0
+to 0.75 V. The squarer is now a plain self-biased first stage on a shared
+power-down footer with four stages, and a tail capacitor, a wider pair and
+a larger feedback resistor raised the swing to 0.18 V a side.
+
+9.4 VCO power-down current from gate tunnelling
+-----------------------------------------------
+At ff, 1.26 V and 85 C the fixed MOS capacitors drew 0.69 uA through their
+gates in power-down. Their source and drain are now switched to VDDV in
+power-down, which gives 0.16 uA.
+
+9.5 PFD state arbitrary in a DC sweep
+-------------------------------------
+ngspice's operating point fell back to gmin stepping, which ignores
+nodesets, so the PFD latches settled in any state and UP sat at 0.59 V. The
+cp bench holds UP and DN through switches that are closed in DC and AC and
+open before the first clock edge. Chokes of 1 GH in their place stopped the
+transient with 'timestep too small'.
+
+9.6 Pump up current moved by the buffer's tail
+----------------------------------------------
+A buffer tail on the up source's gate dumped channel charge into it as
+VCTRL swept, and the up current moved by 2.8 %. The buffer's tails now have
+their own bias legs.
+
+9.7 Pump down current not flat
+------------------------------
+The lv NMOS current rises about 40 % per volt of drain even at 2 um, and a
+short cascode lost 2 % at VCTRL = 0.25 V. The down source has a
+self-biased cascode of 2 um devices in weak inversion.
+
+9.8 Static phase offset from driver skew
+----------------------------------------
+With the UP switches one inverter short of DN, the pump read 150 ps of
+static phase offset at ss_hot, and a 0.5 ns DIV pulse reset DN two gates
+before UP. The idle-side switch of each branch now turns one inverter ahead
+of its VCTRL-side switch, and the reset also enters the set gates.
+
+9.9 VCTRL preset too slow
+-------------------------
+Two long devices switched fully on had not brought 15 pF to mid-supply after
+150 us at ss_cold. Two long diodes in series now settle within 60 us and
+draw 0.33 uA at ff_cold.
+
+9.10 Loop gain with an extra factor of 2 pi
+-------------------------------------------
+The first loop model wrote the open loop as Icp Kvco Z 2 pi / (s N) with
+Kvco in Hz/V, which double-counts the 2 pi of the phase detector and the
+VCO. Its crossover came out 2.6 times the 1 MHz of the plan's worked
+example (R2 = 55 kohm at 20 uA and 0.7 GHz/V). The closed-form test had been
+derived with the same factor, so it passed. Both now write
+G = (Icp / 2 pi) Z (2 pi Kvco / s) / N. The acquisition in time does not
+use the open loop, and its first-order test passed before and after.
+
+9.11 Pump current backwards at the rails
+----------------------------------------
+The loop model refused the pump's DC sweep, because each source leaks about
+0.5 nA backwards at the far rail. It now refuses only a table that runs the
+wrong way over most of its range.
+
+9.12 Closed-loop run held in power-down at a 3 ps step
+------------------------------------------------------
+The first closed-loop deck held PLLPD high for 300 ns with a 3 ps maximum
+step, and 400 ns of run had not finished after 12 CPU minutes, because each
+step costs about 20 ms with every PLL device on transistors. The operating
+point already holds VCTRL at the pump's preset, so PLLPD now falls at 20 ns,
+and the run uses a 10 ps maximum step with reltol 1e-3. It still costs about
+2 CPU s a simulated ns, mostly in the divider's edges.

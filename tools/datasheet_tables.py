@@ -38,6 +38,10 @@ SOURCE = {
     "core":       "transistors, pf_core extracted",
     "seq_sim":    "RTL in Icarus",
     "seq_flow":   "stock OpenROAD flow",
+    "vco":        "transistors, PLL schematics",
+    "div":        "transistors, PLL schematics",
+    "cp":         "transistors, pf_pfdcp schematic, pf_bias extracted",
+    "pll_model":  "model from PLL block runs",
 }
 
 STAGE_FIGURES = [
@@ -117,6 +121,72 @@ def model_figures():
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+PLL_FIGURES = [
+    ("vco", "f_v0_ghz",       "VCO at VCTRL = 0", "GHz"),
+    ("vco", "f_vdd_ghz",      "VCO at VCTRL = VDD", "GHz"),
+    ("vco", "v_f240",         "VCTRL at 2.40 GHz", "V"),
+    ("vco", "margin_f246",    "VDD less VCTRL at 2.46 GHz", "V"),
+    ("vco", "kvco_ghz_v",     "Kvco at 2.44 GHz", "GHz/V"),
+    ("vco", "idd_ma",         "VCO and squarers, supply current", "mA"),
+    ("vco", "swing_v",        "Squarer output swing", "V"),
+    ("vco", "duty_pct",       "Squarer duty cycle", "%"),
+    ("vco", "idd_pd_ua",      "VCO power-down current", "uA"),
+    ("div", "count",          "Divider count, CH = 2, VCO at VCTRL = VDD", ""),
+    ("div", "fin_ghz",        "Divider input during the count", "GHz"),
+    ("div", "idd_ma",         "Divider chain, supply current", "mA"),
+    ("cp", "icp_ua",          "Pump current at VCTRL = 0.6 V", "uA"),
+    ("cp", "mismatch_pct",    "Up and down apart, 0.25 V to VDD - 0.25 V", "%"),
+    ("cp", "buffer_pm_deg",   "Idle buffer phase margin", "deg"),
+    ("cp", "reset_ps",        "PFD reset overlap", "ps"),
+    ("cp", "preset_v",        "VCTRL preset in power-down", "V"),
+    ("cp", "idd_ua",          "PFD and pump, supply current", "uA"),
+    ("cp", "pd_ua",           "PFD and pump, power-down current", "uA"),
+    ("pll_model", "v_lock",          "Locked VCTRL, CH = 2", "V"),
+    ("pll_model", "kvco_ghz_v",      "Kvco at the locked VCTRL", "GHz/V"),
+    ("pll_model", "c_total_pf",      "Filter capacitance, fitted", "pF"),
+    ("pll_model", "crossover_mhz",   "Loop crossover", "MHz"),
+    ("pll_model", "pm_deg",          "Phase margin, continuous time", "deg"),
+    ("pll_model", "pm_sampled_deg",  "Phase margin less half a REF period", "deg"),
+    ("pll_model", "lock_time_us",    "Lock time from PLLPD falling", "us"),
+    ("pll_model", "pn_est_100k_dbc", "Phase noise estimate at 100 kHz", "dBc/Hz"),
+    ("pll_model", "pn_est_1000k_dbc", "Phase noise estimate at 1 MHz", "dBc/Hz"),
+]
+
+
+def printed_figures(bench, corner):
+    """Figures that one bench printed at one corner in the potash_front run."""
+    folder = ROOT / "build/signoff/potash_front/spec" / bench / corner
+    for name in ("command.log", "run.log"):
+        if (folder / name).exists():
+            figures = {}
+            for line in (folder / name).read_text().splitlines():
+                match = re.match(r"^(\w+)\s+=\s+(\S+)$", line.strip())
+                if match:
+                    try:
+                        figures[match.group(1)] = float(match.group(2))
+                    except ValueError:
+                        pass
+            return figures
+    fail(f"no {bench} run at {corner}")
+
+
+def pll_lines():
+    runs = {(bench, corner): printed_figures(bench, corner)
+            for bench in ("vco", "div", "cp", "pll_model") for corner in CORNERS}
+    lines = []
+    for bench, key, about, unit in PLL_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            value = runs[(bench, corner)].get(key)
+            if value is None:
+                fail(f"the {bench} run at {corner} printed no {key}")
+            cells.append(number(value))
+        lines.append([f"{about} ({unit})" if unit else about, *cells])
+    return lines
 
 
 # ============================================================================
@@ -237,6 +307,7 @@ def blocks(run_name):
         "own":           [note, ""] + table(header, own_lines + block_lines),
         "model":         [note, ""] + table(["Figure (tt)", "Value"], stage_lines),
         "drawn":         [note, ""] + table(["Block", "Area", "Wiring capacitance"], drawn(reports)),
+        "pll":           [note, ""] + table(["Figure", *CORNERS], pll_lines()),
         "unmet":         [note, ""] + unmet_lines,
     }
 
