@@ -564,3 +564,33 @@ step costs about 20 ms with every PLL device on transistors. The operating
 point already holds VCTRL at the pump's preset, so PLLPD now falls at 20 ns,
 and the run uses a 10 ps maximum step with reltol 1e-3. It still costs about
 2 CPU s a simulated ns, mostly in the divider's edges.
+
+9.13 Divider cell stopped by a weak clock gate
+----------------------------------------------
+The first clock gate of the 2/3 cell held its clock high only 38 % of the
+period, q reached only 0.89 V, and cell 1 stopped after one toggle at 3 GHz
+at ss_cold. The clock gate and the flip-flop stages were widened.
+
+9.14 Divider end-of-cycle race
+------------------------------
+The end-of-cycle flip-flop's first stage reached only 0.8 V before the clock
+edge, and the pull-down that CKOUT drives cut its precharged node off during
+evaluation. The chain lost swallows at 3.4 GHz at ss_cold. A 2 um pull-up
+stack and a stronger precharged stage fixed it.
+
+9.15 Divider miscount from coupling onto q
+------------------------------------------
+q floats while the clock is low, and the next cell's clock gate hung on it.
+That gate's slow swing coupled q up to 0.4 V, the next cell saw a half-swing
+clock, and the chain counted 124 for 122 near 3.2 to 3.4 GHz at ss_cold.
+q now drives only its own gate and a static CKOUT inverter, and each cell
+has its own input inverter. The first miscount is now at 3.8 GHz for CH = 2
+and 3.5 GHz for CH = 3 at ss_cold, with an ideal source.
+
+9.16 Divider bench over its CPU share
+-------------------------------------
+With a 3 ps step at the project's reltol of 1e-4, the divider bench took
+180 to 240 CPU s a corner, because each of its 254 devices costs about 9 us
+an iteration over 71 ns. A 5 ps step with reltol 1e-3 in the bench's own
+run counts the same at every corner in 105 s a corner, and reads the VCO
+0.14 % lower.

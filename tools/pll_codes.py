@@ -29,8 +29,7 @@ def simulate(code):
         run = simruns.sim(command(ch0, ch1), f"{OUT}/ch{ch1}{ch0}.log", "div", CORNER)
     except Exception as error:
         return {"failed": f"tools/pll_codes.py: {error!r}", "figures": {}}
-    figures = {key: float(value) for _, pairs in run["summary"] for key, value in pairs}
-    return {"failed": run["failed"], "figures": figures}
+    return {"failed": run["failed"], "figures": simruns.numbers(run["summary"])}
 
 
 def verdict(code, result):

@@ -1,7 +1,13 @@
 # ----------------------------------------------------------------------------
 # pll_lock.py   Closed-loop PLL acquisition on transistors against the model
 # ----------------------------------------------------------------------------
-"""Usage: python3 tools/pll_lock.py, or make pll_lock from the project root."""
+"""Usage: python3 tools/pll_lock.py, or make pll_lock from the project root.
+
+python3 tools/pll_lock.py --reuse COMMIT WALL CPU writes the document again
+from the runs that make pll_lock left in build/pll_lock on COMMIT, with the
+wall and CPU seconds that /usr/bin/time gave around that make, and runs
+nothing.
+"""
 
 import glob
 import os
@@ -49,11 +55,20 @@ def simulate(name):
     command = RUNS[name]
     started = time.time()
     try:
-        run = simruns.sim(command, f"{OUT}/{name}.log", command[3], CORNER)
+        simruns.sim(command, f"{OUT}/{name}.log", command[3], CORNER)
     except Exception as error:
-        run = {"failed": f"tools/pll_lock.py: {error!r}", "summary": [], "netlist": ""}
-    figures = {key: float(value) for _, pairs in run["summary"] for key, value in pairs}
-    return {"failed": run["failed"], "figures": figures, "wall": time.time() - started}
+        with open(f"{OUT}/{name}.log", "w") as stream:
+            stream.write(" ".join(command) + "\n" + f"tools/pll_lock.py: {error!r}\n")
+    return time.time() - started
+
+
+def read(name):
+    try:
+        run = simruns.read_log(f"{OUT}/{name}.log", RUNS[name][3], CORNER)
+        figures = simruns.numbers(run["summary"])
+    except (OSError, ValueError) as error:
+        run, figures = {"failed": f"tools/pll_lock.py: {error!r}"}, {}
+    return {"failed": run["failed"], "figures": figures}
 
 
 def edges():
@@ -122,8 +137,8 @@ def wrap(text, width=76):
     return lines + [line]
 
 
-def write(results, verdict, commit, cpu):
-    transistors, model = results["transistors"], results["model"]
+def write(results, verdict, origin, timing):
+    model = results["model"]
     model_lock = model["figures"].get("lock_time_us")
     rows = []
     if "error" in verdict:
@@ -146,8 +161,8 @@ def write(results, verdict, commit, cpu):
                         ("pm_deg", "Phase margin, model (deg)")):
         value = model["figures"].get(name)
         rows.append([label, "not available" if value is None else f"{value:g}"])
-    rows.append(["Transistor run, wall time", f"{transistors['wall']:.0f} s"])
-    rows.append(["Both runs, CPU time", f"{cpu:.0f} s"])
+    rows.append(["Wall time", f"{timing[0]:.0f} s"])
+    rows.append(["CPU time, both runs", f"{timing[1]:.0f} s"])
 
     table = [".. list-table::", "   :header-rows: 1", "   :widths: 50 50", "",
              "   * - Quantity", "     - Value"]
@@ -173,8 +188,7 @@ def write(results, verdict, commit, cpu):
               f"divider period lies within {PPM_BAND} ppm of the REF period, the criterion of "
               "the model bench."),
         "",
-        *wrap(f"These figures come from ``make\xa0pll_lock`` on commit {commit}. The commands below "
-              "were run from the project root."),
+        *wrap(origin + " The commands below were run from the project root."),
         "",
         "::",
         "",
@@ -202,11 +216,24 @@ def write(results, verdict, commit, cpu):
 def main():
     os.chdir(ROOT)
     commit = simruns.commit_name()
-    os.makedirs(OUT, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(zip(RUNS, pool.map(simulate, RUNS)))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    if len(sys.argv) == 5 and sys.argv[1] == "--reuse":
+        run_commit, timing = sys.argv[2], (float(sys.argv[3]), float(sys.argv[4]))
+        origin = (f"These figures come from ``make\xa0pll_lock`` on commit {run_commit}. This "
+                  f"document was written again from that run's logs by ``tools/pll_lock.py "
+                  f"--reuse`` on commit {commit}, and the times are those of /usr/bin/time "
+                  "around the make, which includes the package check and the build.")
+    elif len(sys.argv) == 1:
+        os.makedirs(OUT, exist_ok=True)
+        started = time.time()
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            list(pool.map(simulate, RUNS))
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        timing = (time.time() - started, usage.ru_utime + usage.ru_stime)
+        origin = f"These figures come from ``make\xa0pll_lock`` on commit {commit}."
+    else:
+        print(__doc__, file=sys.stderr)
+        return 2
+    results = {name: read(name) for name in RUNS}
 
     try:
         verdict = judge()
@@ -221,7 +248,7 @@ def main():
         plot(record, results["model"]["figures"].get("lock_time_us"))
     elif os.path.exists(PLOT):
         os.remove(PLOT)
-    write(results, verdict, commit, cpu)
+    write(results, verdict, origin, timing)
 
     problems = [f"{name} run failed: {result['failed']}"
                 for name, result in results.items() if result["failed"]]

@@ -86,3 +86,27 @@ def schematic_blocks(line):
     """The cells that signoff's closing line names as simulated schematics."""
     plain = re.match(r"Not a sign-off\. Schematic of ([^;]*);", line)
     return set(plain.group(1).split(", ")) if plain else set()
+
+
+def numbers(summary):
+    """The scalar figures of summary lines; a vector's range (2e-08..7e-08)
+    is left out."""
+    figures = {}
+    for _, pairs in summary:
+        for key, value in pairs:
+            if ".." not in value:
+                figures[key] = float(value)
+    return figures
+
+
+def read_log(log, bench, corner):
+    """A run that sim() saved, read back as sim() read it. The saved log keeps
+    no exit status, so a log with no summary or with a fault counts as failed."""
+    with open(log) as stream:
+        lines = stream.read().splitlines()[1:]
+    summary, faults = summaries(lines, bench, corner)
+    last = next((line for line in reversed(lines) if line.strip()), "empty log")
+    failed = "; ".join(text for _, text in faults) or (None if summary else last)
+    return {"summary": summary, "failed": failed,
+            "rows": [line for line in lines if line.startswith("row ")],
+            "netlist": netlist_line(lines)}
