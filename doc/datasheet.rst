@@ -99,15 +99,15 @@ their extractions.
 
 .. generated: specification
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 22e12fd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
 
 ================  ========================  ================  ==========  =======================  ==============================
 Row               Limit                     tt                Worst       Worst at                 Source
 ================  ========================  ================  ==========  =======================  ==============================
 function_tt       at least 14 dB            20.27 dB          20.27 dB    tt pd_to_ref_ns=2        transistors, blocks extracted
 conversion_gain   at least 14 dB            20.27 dB          16.88 dB    ss_cold pd_to_ref_ns=48  transistors, blocks extracted
-wake_settle       at most 500 ns            107.6 / 153.6 ns  179.1 ns    ss_cold pd_to_ref_ns=48  transistors, blocks extracted
-rdy_after_settle  at least 0 ns             95.52 ns          69.98 ns    ss_cold pd_to_ref_ns=48  transistors, blocks extracted
+wake_settle       at most 500 ns            107.9 / 153.9 ns  180.3 ns    ss_cold pd_to_ref_ns=48  transistors, blocks extracted
+rdy_after_settle  at least 0 ns             95.18 ns          68.81 ns    ss_cold pd_to_ref_ns=48  transistors, blocks extracted
 rdy_by            at most 500 ns            203.1 / 249.1 ns  249.1 ns    ss_hot pd_to_ref_ns=48   transistors, blocks extracted
 active_power      at most 12 mW             7.926 / 7.927 mW  7.927 mW    tt pd_to_ref_ns=48       transistors, blocks extracted
 pd_current        at most 5 uA              0.2483 uA         1.174 uA    ff_cold temp=85          transistors, blocks extracted
@@ -140,36 +140,48 @@ and pf_bias.toml) on that block alone.
 
 .. generated: own
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 22e12fd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
 
-=======================  ==================================  ================  ============  ========================  ===============================
-Row                      Limit                               tt                Worst         Worst at                  Source
-=======================  ==================================  ================  ============  ========================  ===============================
-nf_calibration           at least -0.01 dB, at most 0.01 dB  -1.51e-06 dB      -1.51e-06 dB  ss_cold                   transistors, blocks extracted
-headroom_lna             at least 0.4 V                      0.6058 V          0.5232 V      ss_cold                   transistors, blocks extracted
-headroom_if              at least 0.85 V                     0.9836 V          0.9162 V      ss_hot                    transistors, blocks extracted
-headroom_switch          at most 0.05 V                      0.01826 V         0.02163 V     ss_hot                    transistors, blocks extracted
-headroom_if_hot_low      at least 0.85 V                     0.8953 V          0.8786 V      ff_cold temp=85 vdd=1.14  transistors, blocks extracted
-headroom_switch_hot_low  at most 0.05 V                      0.02477 V         0.02912 V     ff_cold temp=85 vdd=1.14  transistors, blocks extracted
-lna_current              at least 2.7 mA, at most 3.3 mA     3.144 mA          3.144 mA      tt                        transistors, blocks extracted
-headroom_baseband        at least 0.25 V                     0.4966 V          0.4196 V      ss_hot                    transistors, blocks extracted
-coil_k                   at least 0.69, at most 0.71         0.6996            0.6996        tt                        lumped coil models
-coil_q_balun             at least 7.9, at most 8.1           8                 8             tt                        lumped coil models
-coil_q_gate              at least 9.9, at most 10.1          10                10            tt                        lumped coil models
-lo_buffer_current        at most 1.6 mA                      1.081 mA          1.166 mA      ff_cold                   transistors, pf_lobuf extracted
-follower_release         at most 20 ns                       3.938 ns          4.071 ns      ss_cold                   transistors, pf_bbsf extracted
-bias_kick_off            at most 1 %                         0.3643 %          0.498 %       ff_cold                   transistors, pf_bias extracted
-bias_overshoot           at most 3 %                         0.113 %           0.113 %       tt                        transistors, pf_bias extracted
-bias_settle              at most 100 ns                      24.4 ns           31.79 ns      ss_hot                    transistors, pf_bias extracted
-bias_startup_mismatch    at least 0.97                                         0.9999        tt sample 7               transistors, pf_bias extracted
-wake_lna_current         at most 500 ns                      76.75 / 122.8 ns  160.1 ns      ss_cold pd_to_ref_ns=48   transistors, blocks extracted
-powerup_state            at most 0                           0                 0             tt                        transistors, blocks extracted
-powerup_current          at most 5 uA                        0.02784 uA        0.04622 uA    ff_cold                   transistors, blocks extracted
-core_conversion_gain     at least 18 dB                      23.4 dB           20.24 dB      ss_cold                   transistors, pf_core extracted
-lobuf_current            at most 1.6 mA                      1.081 mA          1.166 mA      ff_cold                   transistors, pf_lobuf extracted
-follower_gain            at least -4 dB                      -3.062 dB         -3.35 dB      ss_hot                    transistors, pf_bbsf extracted
-reference_current        at least 12 uA, at most 23 uA       20.3 uA           13.79 uA      ss_cold                   transistors, pf_bias extracted
-=======================  ==================================  ================  ============  ========================  ===============================
+=======================  ===================================  ================  ============  ========================  ==================================================
+Row                      Limit                                tt                Worst         Worst at                  Source
+=======================  ===================================  ================  ============  ========================  ==================================================
+nf_calibration           at least -0.01 dB, at most 0.01 dB   -1.51e-06 dB      -1.51e-06 dB  ss_cold                   transistors, blocks extracted
+headroom_lna             at least 0.4 V                       0.6058 V          0.5232 V      ss_cold                   transistors, blocks extracted
+headroom_if              at least 0.85 V                      0.9836 V          0.9162 V      ss_hot                    transistors, blocks extracted
+headroom_switch          at most 0.05 V                       0.01826 V         0.02163 V     ss_hot                    transistors, blocks extracted
+headroom_if_hot_low      at least 0.85 V                      0.8953 V          0.8786 V      ff_cold temp=85 vdd=1.14  transistors, blocks extracted
+headroom_switch_hot_low  at most 0.05 V                       0.02477 V         0.02912 V     ff_cold temp=85 vdd=1.14  transistors, blocks extracted
+lna_current              at least 2.7 mA, at most 3.3 mA      3.144 mA          3.144 mA      tt                        transistors, blocks extracted
+headroom_baseband        at least 0.25 V                      0.4966 V          0.4196 V      ss_hot                    transistors, blocks extracted
+coil_k                   at least 0.69, at most 0.71          0.6996            0.6996        tt                        lumped coil models
+coil_q_balun             at least 7.9, at most 8.1            8                 8             tt                        lumped coil models
+coil_q_gate              at least 9.9, at most 10.1           10                10            tt                        lumped coil models
+lo_buffer_current        at most 1.6 mA                       1.081 mA          1.166 mA      ff_cold                   transistors, pf_lobuf extracted
+follower_release         at most 20 ns                        3.938 ns          4.071 ns      ss_cold                   transistors, pf_bbsf extracted
+bias_kick_off            at most 1 %                          0.3643 %          0.498 %       ff_cold                   transistors, pf_bias extracted
+bias_overshoot           at most 3 %                          0.1089 %          0.11 %        ff_cold                   transistors, pf_bias extracted
+bias_settle              at most 100 ns                       25.79 ns          35.39 ns      ss_hot                    transistors, pf_bias extracted
+bias_startup_mismatch    at least 0.97                                          0.9999        tt sample 4               transistors, pf_bias extracted
+wake_lna_current         at most 500 ns                       78.32 / 124.2 ns  161.2 ns      ss_cold pd_to_ref_ns=48   transistors, blocks extracted
+powerup_state            at most 0                            0                 0             tt                        transistors, blocks extracted
+powerup_current          at most 5 uA                         0.02784 uA        0.04622 uA    ff_cold                   transistors, blocks extracted
+vco_range_low            at least 0.25 V                      0.7187 V          0.6497 V      ss_cold                   transistors, PLL schematics
+vco_range_high           at least 0.25 V                      0.3659 V          0.3503 V      ff_cold                   transistors, PLL schematics
+vco_gain                 at least 0.4 GHz/V, at most 1 GHz/V  0.5334 GHz/V      0.4933 GHz/V  ff_cold                   transistors, PLL schematics
+vco_current              at most 1.5 mA                       1.411 mA          1.411 mA      tt                        transistors, PLL schematics
+divider_count            at least 0, at most 0                0                 0             tt                        transistors, PLL schematics
+divider_current          at most 0.8 mA                       0.3998 mA         0.3998 mA     tt                        transistors, PLL schematics
+pump_match               at most 5 %                          1.562 %           1.802 %       ff_cold                   transistors, pf_pfdcp schematic, pf_bias extracted
+pump_current             at least 10 uA, at most 40 uA        21.08 uA          14.29 uA      ss_cold                   transistors, pf_pfdcp schematic, pf_bias extracted
+pump_buffer_margin       at least 45 deg                      70.4 deg          66.47 deg     ff_cold                   transistors, pf_pfdcp schematic, pf_bias extracted
+loop_phase_margin        at least 45 deg                      57.04 deg         53.96 deg     ss_hot                    model from PLL block runs
+lock_time                at most 10 us                        2.575 us          2.725 us      ss_cold                   model from PLL block runs
+filter_capacitance       at most 40 pF                        11.86 pF          13.04 pF      ss_hot                    model from PLL block runs
+core_conversion_gain     at least 18 dB                       23.4 dB           20.24 dB      ss_cold                   transistors, pf_core extracted
+lobuf_current            at most 1.6 mA                       1.081 mA          1.166 mA      ff_cold                   transistors, pf_lobuf extracted
+follower_gain            at least -4 dB                       -3.062 dB         -3.35 dB      ss_hot                    transistors, pf_bbsf extracted
+reference_current        at least 12 uA, at most 23 uA        20.3 uA           13.79 uA      ss_cold                   transistors, pf_bias extracted
+=======================  ===================================  ================  ============  ========================  ==================================================
 
 .. end generated
 
@@ -238,11 +250,11 @@ The stage figures at tt are listed below.
 
 .. generated: model
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 22e12fd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
 
-========================================================  =============
+========================================================  ============
 Figure (tt)                                               Value
-========================================================  =============
+========================================================  ============
 LNA voltage gain, port EMF to mixer gates                 13.71 dB
 LNA noise figure                                          2.358 dB
 LNA IIP3, from M1's static odd-order terms                -0.03362 dBm
@@ -259,11 +271,11 @@ Conversion gain, chain on transistors                     20.26 dB
 Cascade IIP3                                              -15.98 dBm
 Cascade noise figure, double side band                    5.538 dB
 Cascade noise figure, image folded in                     7.29 dB
-Output offset, nominal devices                            -4.793e-09 mV
+Output offset, nominal devices                            -2.93e-10 mV
 LO at the outputs, differential peak                      0.003227 mV
 LO back at RFIN                                           -140.2 dBm
 Wake-up from time constants, latest REF phase             151.3 ns
-========================================================  =============
+========================================================  ============
 
 .. end generated
 
@@ -406,7 +418,7 @@ wiring between them.
 
 .. generated: drawn
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 22e12fd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
 
 ===================  ==========  ==================
 Block                Area        Wiring capacitance
@@ -414,7 +426,7 @@ Block                Area        Wiring capacitance
 pf_core              22,027 um2  399.3 fF
 pf_lobuf             349 um2     35.7 fF
 pf_bbsf              2,110 um2   116.8 fF
-pf_bias              2,607 um2   129.7 fF
+pf_bias              2,607 um2   137.6 fF
 Drawn blocks in all  27,094 um2
 ===================  ==========  ==================
 
@@ -477,6 +489,41 @@ below gives the main figures at each corner.
 
 .. generated: pll
 
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
+
+=============================================  ========  ========  =========  ========
+Figure                                         tt        ss_hot    ss_cold    ff_cold
+=============================================  ========  ========  =========  ========
+VCO at VCTRL = 0 (GHz)                         2.335     2.336     2.323      2.331
+VCO at VCTRL = VDD (GHz)                       2.584     2.573     2.562      2.586
+VCTRL at 2.40 GHz (V)                          0.7187    0.6639    0.6497     0.7843
+VDD less VCTRL at 2.46 GHz (V)                 0.3659    0.3603    0.3944     0.3503
+Kvco at 2.44 GHz (GHz/V)                       0.5334    0.5653    0.6829     0.4933
+VCO and squarers, supply current (mA)          1.411     1.168     1.109      1.677
+Squarer output swing (V)                       1.283     1.208     1.222      1.343
+Squarer duty cycle (%)                         48.93     48.99     49.95      48.92
+VCO power-down current (uA)                    0.003484  0.003376  0.0001712  0.006048
+Divider count, CH = 2, VCO at VCTRL = VDD      122       122       122        122
+Divider input during the count (GHz)           2.582     2.571     2.56       2.584
+Divider chain, supply current (mA)             0.3998    0.3617    0.3616     0.4355
+Pump current at VCTRL = 0.6 V (uA)             21.08     21.14     14.29      21.88
+Up and down apart, 0.25 V to VDD - 0.25 V (%)  1.562     1.678     1.584      1.802
+Idle buffer phase margin (deg)                 70.4      73        72.77      66.47
+PFD reset overlap (ps)                         388.3     525.1     516.2      282.6
+VCTRL preset in power-down (V)                 0.6003    0.5704    0.553      0.6354
+PFD and pump, supply current (uA)              78.61     75.82     48.94      84.19
+PFD and pump, power-down current (uA)          0.1904    0.121     0.102      0.3334
+Locked VCTRL, CH = 2 (V)                       0.7986    0.7471    0.7163     0.8687
+Kvco at the locked VCTRL (GHz/V)               0.5334    0.5656    0.683      0.5052
+Filter capacitance, fitted (pF)                11.86     13.04     13.04      10.68
+Loop crossover (MHz)                           0.9025    1.013     0.8424     0.8276
+Phase margin, continuous time (deg)            57.04     53.96     56.28      57.5
+Phase margin less half a REF period (deg)      48.92     44.85     48.7       50.06
+Lock time from PLLPD falling (us)              2.575     1.325     2.725      2.675
+Phase noise estimate at 100 kHz (dBc/Hz)       -104      -102.7    -101       -105.6
+Phase noise estimate at 1 MHz (dBc/Hz)         -104.3    -102.1    -101.6     -106.5
+=============================================  ========  ========  =========  ========
+
 .. end generated
 
 The closed loop on transistors locks from PLLPD falling at tt
@@ -538,7 +585,7 @@ The rows that the last run did not meet are listed below with their figures.
 
 .. generated: unmet
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 22e12fd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
 
 * cascade_nf (stretch): missed 8.71973 dB (at most 7) at ss_hot; 4 values from 6.4089 to 8.7197, 3 outside
 
