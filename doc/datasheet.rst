@@ -599,9 +599,13 @@ signoff/pending with the items below, which are not rows of signoff.
 * The follower sinks' VDSAT is 127 mV at tt and up to 149 mV at ff, 1.14 V,
   85 C, above the 0.12 V of the headroom budget. In moderate inversion it
   cannot fall much lower, and every sink's VDS stays at least 213 mV above it.
-* The whole CI run took 165 CPU minutes in the clean-clone run of 22e12fd
-  (143 in that of c23984f), above the project's budget of 120 CPU minutes
-  (README, section 5, and doc/failures.rst, section 6.6).
+* The whole CI run took 176 CPU minutes and 32 minutes of wall time in the
+  clean-clone run of 5d5dedd, with a closed-loop PLL run holding one core
+  beside it (165 CPU minutes and 28 minutes in that of 22e12fd, before the
+  PLL), above the project's budgets of 120 CPU minutes and 30 minutes. The
+  PLL's benches took 16.2 CPU minutes in that clone against their share of
+  15, and 10.5 in an earlier run (README, section 5, and doc/failures.rst,
+  sections 6.6 and 9.16).
 * The model's LNA IIP3, from M1's static odd-order terms, is 3.7 dB above the
   LNA alone at tt and 6.1 dB at ss_hot (section 4). The LNA sets 6 to 12 % of
   the cascade, so the model's cascade still agrees with the transistors

@@ -95,29 +95,49 @@ holds every unmet row and every part not built yet with its reason.
 
 ## 5. Time and CPU
 
-`.ci/run` in a clean clone of commit 22e12fd beside a copy of the shared folder, with an empty HOME,
-passed in 1,707 s (28 minutes) on this project's 8-core development machine, which also runs its
-CI. The whole run used 9,869 CPU s (164.5 CPU minutes, user and system time from /usr/bin/time
-around `.ci/run`, the build and the unit tests included). Each configuration's `signoff run` is
-listed below, as `make test` prints it from /usr/bin/time.
+`.ci/run` in a clean clone of commit 5d5dedd beside a copy of the shared folder, with an empty HOME,
+passed in 1,928 s (32 minutes) on this project's 8-core development machine, which also runs its
+CI. One ngspice run of `make pll_lock` held one core of the machine for the whole time. The CI run
+used 10,571 CPU s (176 CPU minutes, user and system time from /usr/bin/time around `.ci/run`, the
+build and the unit tests included). Each configuration's `signoff run` is listed below, as
+`make test` prints it from /usr/bin/time.
 
 | Configuration | Verdict | Wall | CPU (user and system) |
 |---|---|---|---|
-| signoff/pf_bbsf.toml | SIGNOFF PASS | 13.8 s | 48.5 s |
-| signoff/pf_bias.toml | SIGNOFF PASS | 13.6 s | 67.0 s |
-| signoff/pf_core.toml | SIGNOFF PASS | 125.6 s | 478.0 s |
-| signoff/pf_lobuf.toml | SIGNOFF PASS | 26.8 s | 108.8 s |
-| signoff/potash_front.toml | SIGNOFF PASS | 1,488.3 s | 9,145.5 s |
+| signoff/pf_bbsf.toml | SIGNOFF PASS | 13.4 s | 47.6 s |
+| signoff/pf_bias.toml | SIGNOFF PASS | 10.6 s | 51.6 s |
+| signoff/pf_core.toml | SIGNOFF PASS | 114.7 s | 450.0 s |
+| signoff/pf_lobuf.toml | SIGNOFF PASS | 20.4 s | 92.8 s |
+| signoff/potash_front.toml | SIGNOFF PASS | 1,731.1 s | 9,903.5 s |
 
-In potash_front.toml the rows took 1,087 s and its three planted faults 400 s of wall time. A
-clean-clone run of c23984f, whose circuits and benches differ only in the model's wake-up run,
-gave the same figures in 1,434 s and 8,595 CPU s (143 CPU minutes), so the same work varies by
-about 15 % on this machine.
+In potash_front.toml the rows took 1,322 s and its four planted faults 408 s of wall time. The
+clean-clone run of 22e12fd, before the PLL and with no other job on the machine, took 1,707 s and
+9,869 CPU s, and one of c23984f took 8,595 CPU s for the same work as 22e12fd, so CPU time varies
+by about 15 % on this machine, and more while other jobs run.
 
-The project allows the whole signoff run 120 CPU minutes, so this budget is not met, and it stays
-on signoff/pending (ci_cpu). The receive bench dominates: in the run of 22e12fd its 16 ngspice
-runs reported 5,430 s of analysis time, 10 to 13 minutes a corner and REF phase. The wake-up record now ends 360 ns after PD at the latest phase,
-against 660 ns before, but with the LO buffer, followers and bias extracted every time step costs
-about 1.7 times as much as with the core alone (doc/failures.rst, section 6.6). On a 2-core machine
-the same CPU time would take about 85 minutes. No single run is longer there than on 8 cores, so no
-time-out is reached, but CI was not run on such a machine.
+The PLL's benches were timed in the same clone after the CI run, each at the four corners on one
+core with /usr/bin/time around `signoff sim`, while the `make pll_lock` run still held one core.
+The table below gives their CPU time. The planted fault pump_down_wide runs the cp bench once more
+at the four corners.
+
+| Bench | CPU at four corners | Earlier run of the same decks |
+|---|---|---|
+| vco | 85.1 s | 52.4 s |
+| div | 583.1 s | 396.7 s |
+| cp | 89.3 s | 50.9 s |
+| pll_model | 216.5 s | 128.2 s |
+| In all | 974.0 s | 628.2 s |
+
+The earlier column is a run of the same decks in the working tree before commit e8e8cce, four
+benches at once on the same machine. The PLL's share of CI is 15 CPU minutes. It was met in the
+earlier run (10.5 minutes, 11.3 with the fault's cp runs) and missed in the clean-clone run (16.2
+minutes, about 17.7 with them), and it stays on signoff/pending with the whole CI's time.
+
+The project allows the whole signoff run 120 CPU minutes and CI 30 minutes on 8 cores, so neither is
+met, and both stay on signoff/pending (ci_cpu). The receive bench dominates: in the run of 22e12fd
+its 16 ngspice runs reported 5,430 s of analysis time, 10 to 13 minutes a corner and REF phase. The
+wake-up record ends 360 ns after PD at the latest phase, against 660 ns before, but with the LO
+buffer, followers and bias extracted every time step costs about 1.7 times as much as with the core
+alone (doc/failures.rst, section 6.6). On a 2-core machine the same CPU time would take about 90
+minutes. No single run is longer there than on 8 cores, so no time-out is reached, but CI was not
+run on such a machine.
