@@ -277,6 +277,13 @@ def lock_time(ref_edges, div_edges, n, f_ref, phase_band, ppm_band):
     if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(div_edges) <= 0):
         raise PllError("edge times do not increase")
 
+    # a divider edge past the REF record has no REF edge to pair with
+    period = 1 / f_ref
+    div_edges = div_edges[(div_edges > ref_edges[0] - 0.5 * period)
+                          & (div_edges < ref_edges[-1] + 0.5 * period)]
+    if len(div_edges) < 4:
+        raise PllError("too few divider edges inside the REF record to judge lock")
+
     nearest = ref_edges[np.clip(np.searchsorted(ref_edges, div_edges), 1, len(ref_edges) - 1)]
     before = ref_edges[np.clip(np.searchsorted(ref_edges, div_edges) - 1, 0, len(ref_edges) - 1)]
     phase = np.where(np.abs(div_edges - before) < np.abs(div_edges - nearest),

@@ -199,6 +199,17 @@ def test_lock_time_picks_the_last_miss():
     assert locked_at == pytest.approx(div[12])
 
 
+def test_lock_time_ignores_divider_edges_past_the_ref_record():
+    # the divider record runs two periods past the last REF edge
+    errors = 0.3e-9 * np.ones(20)
+    ref, div = edges(errors)
+    div = np.append(div, [div[-1] + 1 / F_REF, div[-1] + 2 / F_REF])
+    ref = ref[ref < div[-3] + 0.25 / F_REF]
+    locked_at, phase, _ = pll.lock_time(ref, div, N, F_REF, phase_band=1e-9, ppm_band=100)
+    assert phase == pytest.approx(0.3e-9)
+    assert locked_at == pytest.approx(div[1])
+
+
 def test_lock_time_fails_unlocked_or_garbled():
     ref, div = edges(np.full(20, 5e-9))
     with pytest.raises(pll.PllError):

@@ -202,6 +202,10 @@ def write(results, verdict, origin, timing):
         *table,
         "",
     ]
+    if results["transistors"]["failed"]:
+        text += [*wrap("signoff reported the transistor run as failed: "
+                       f"{results['transistors']['failed']}. The edges and VCTRL above come from "
+                       "the files that the run wrote."), ""]
     if os.path.exists(PLOT):
         text += ["The figure below shows VCTRL at the VCO against time.", "",
                  f".. image:: {os.path.basename(PLOT)}", ""]
