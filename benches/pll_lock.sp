@@ -46,10 +46,12 @@ let period = 50n
 let count = floor((t_stop - t_release)/period) - 1
 
 * REF and divider rising edges after the release
+* echo keeps six digits, 10 ps at 3 us, so the edges are printed with twelve
+set numdgt=12
 let k = 1
 while k <= count
   meas tran ref_at when v(ref)=$&half rise=$&k td=$&t_release
-  echo "ref_edge $&ref_at" >> pll_edges.txt
+  print ref_at >> pll_edges.txt
   let k = k + 1
 end
 * a failed measure keeps its old value, which ends the loop
@@ -60,7 +62,7 @@ let more = 1
 while more
   meas tran div_at when v(xpll.div)=$&half rise=$&k td=$&t_release
   if div_at > last
-    echo "div_edge $&div_at" >> pll_edges.txt
+    print div_at >> pll_edges.txt
     let last = div_at
     let k = k + 1
   else

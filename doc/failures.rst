@@ -594,3 +594,15 @@ With a 3 ps step at the project's reltol of 1e-4, the divider bench took
 an iteration over 71 ns. A 5 ps step with reltol 1e-3 in the bench's own
 run counts the same at every corner in 105 s a corner, and reads the VCO
 0.14 % lower.
+
+9.17 Lock of the closed-loop run misjudged
+------------------------------------------
+The first judgement of ``make pll_lock`` on 7377d37 read the loop as
+unlocked with a 50.26 ns phase error, because the record's last divider edge
+fell after its last REF edge and was paired with the REF edge a period
+earlier. Divider edges outside the REF record are now left out. The same run
+had echoed its edge times to six digits, 10 ps at 3 us, which is 200 ppm of
+one 50 ns period against the 100 ppm band, so the frequency of the lock
+criterion is now taken over five divider periods, and the deck prints its
+edges with twelve digits. The run's own logs were judged again, and it
+locks 2.86 us after PLLPD falls.

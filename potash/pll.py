@@ -243,32 +243,36 @@ def acquire(tuning, pump, loop_filter, n, f_ref, v_start, t_stop,
 
 
 def read_edges(path, offset=0.0):
-    """REF and divider edge times from lines 'ref_edge T' and 'div_edge T',
-    less offset. Any other line fails."""
-    ref, div = [], []
+    """REF and divider edge times, less offset, from lines 'ref_at = T' and
+    'div_at = T' (or 'ref_edge T' and 'div_edge T'). Any other line fails."""
+    kinds = {"ref_at": "ref", "ref_edge": "ref", "div_at": "div", "div_edge": "div"}
+    edges = {"ref": [], "div": []}
     try:
         with open(path) as stream:
             lines = stream.readlines()
     except OSError as error:
         raise PllError(f"cannot read {path}: {error}") from None
     for number, line in enumerate(lines, 1):
-        words = line.split()
+        words = [word for word in line.split() if word != "="]
         try:
             kind, value = words
             value = float(value)
         except ValueError:
             raise PllError(f"{path}: line {number} is not an edge: {line.strip()}") from None
-        if kind not in ("ref_edge", "div_edge") or not math.isfinite(value):
+        if kind not in kinds or not math.isfinite(value):
             raise PllError(f"{path}: line {number} is not an edge: {line.strip()}")
-        (ref if kind == "ref_edge" else div).append(value - offset)
-    return np.array(ref), np.array(div)
+        edges[kinds[kind]].append(value - offset)
+    return np.array(edges["ref"]), np.array(edges["div"])
 
 
-def lock_time(ref_edges, div_edges, n, f_ref, phase_band, ppm_band):
+def lock_time(ref_edges, div_edges, n, f_ref, phase_band, ppm_band, window=5):
     """First divider edge from which every PFD pulse is narrower than
-    phase_band and every divider period within ppm_band of the reference's.
+    phase_band and the divider's frequency, over the last window periods,
+    lies within ppm_band of the reference's.
 
-    Fails when the record ends unlocked or holds too few edges to judge.
+    The window keeps the edges' print resolution (10 ps in 50 ns is 200 ppm)
+    out of the frequency. Fails when the record ends unlocked or holds too
+    few edges to judge.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)
@@ -289,7 +293,9 @@ def lock_time(ref_edges, div_edges, n, f_ref, phase_band, ppm_band):
     phase = np.where(np.abs(div_edges - before) < np.abs(div_edges - nearest),
                      div_edges - before, div_edges - nearest)
     error_ppm = np.full(len(div_edges), np.inf)
-    error_ppm[1:] = (1 / (f_ref * np.diff(div_edges)) - 1) * 1e6
+    if len(div_edges) > window:
+        spans = div_edges[window:] - div_edges[:-window]
+        error_ppm[window:] = (window / (f_ref * spans) - 1) * 1e6
 
     good = (np.abs(phase) < phase_band) & (np.abs(error_ppm) < ppm_band)
     if not good[-1]:

@@ -182,21 +182,32 @@ def edges(errors, start=100e-9):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_lock_time_from_decaying_error(sign):
     # errors halve every period from 64 ns, so they are below 1 ns from edge 7
-    # on, but a divider period stays e_k / T_ref away from the reference's,
-    # which is under 100 ppm only from edge 14 on (3.9 ps)
+    # on, but over five periods the divider runs (e_k-5 - e_k) / 5 T = 31 e_k /
+    # 5 T away from the reference, under 100 ppm only from edge 17 on (0.49 ps)
     errors = sign * 64e-9 * 0.5 ** np.arange(24)
     ref, div = edges(errors)
     locked_at, phase, _ = pll.lock_time(ref, div, N, F_REF, phase_band=1e-9, ppm_band=100)
-    assert locked_at == pytest.approx(div[14])
+    assert locked_at == pytest.approx(div[17])
     assert np.sign(phase) == sign
 
 
+def test_lock_time_sees_through_print_resolution():
+    # edges printed to 10 ps alternate by one step: 200 ppm a period, 40 ppm
+    # over five
+    errors = 0.2e-9 + 10e-12 * (np.arange(20) % 2)
+    ref, div = edges(errors)
+    locked_at, _, ppm = pll.lock_time(ref, div, N, F_REF, phase_band=1e-9, ppm_band=100)
+    assert locked_at == pytest.approx(div[5])
+    assert abs(ppm) == pytest.approx(40, abs=1)
+
+
 def test_lock_time_picks_the_last_miss():
-    # a late slip after an early good run sets the lock time after the slip
+    # a late slip after an early good run sets the lock time after the slip,
+    # once the five-period window has passed it (edge 15 still spans it)
     errors = np.concatenate([np.zeros(10), [3e-9], np.zeros(10)])
     ref, div = edges(errors)
     locked_at, _, _ = pll.lock_time(ref, div, N, F_REF, phase_band=1e-9, ppm_band=100)
-    assert locked_at == pytest.approx(div[12])
+    assert locked_at == pytest.approx(div[16])
 
 
 def test_lock_time_ignores_divider_edges_past_the_ref_record():
@@ -207,7 +218,7 @@ def test_lock_time_ignores_divider_edges_past_the_ref_record():
     ref = ref[ref < div[-3] + 0.25 / F_REF]
     locked_at, phase, _ = pll.lock_time(ref, div, N, F_REF, phase_band=1e-9, ppm_band=100)
     assert phase == pytest.approx(0.3e-9)
-    assert locked_at == pytest.approx(div[1])
+    assert locked_at == pytest.approx(div[5])
 
 
 def test_lock_time_fails_unlocked_or_garbled():
@@ -229,8 +240,17 @@ def test_read_edges(tmp_path):
     assert div == pytest.approx([40e-9])
 
 
+def test_read_edges_as_printed(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("ref_at = 3.12500000001e-07\ndiv_at = 3.4e-07\nref_at = 3.625e-07\n")
+    ref, div = pll.read_edges(path, offset=300e-9)
+    assert ref == pytest.approx([12.500000001e-9, 62.5e-9], abs=1e-18)
+    assert div == pytest.approx([40e-9])
+
+
 @pytest.mark.parametrize("text", ["ref_edge\n", "div_edge 1e-7 2e-7\n", "vco_edge 1e-7\n",
-                                  "div_edge nan\n", "ref_edge 1.2.3\n"])
+                                  "div_edge nan\n", "ref_edge 1.2.3\n", "vco_at = 1e-7\n",
+                                  "div_at = \n"])
 def test_read_edges_fails_on_garbled_lines(tmp_path, text):
     path = tmp_path / "edges.txt"
     path.write_text("ref_edge 1e-7\n" + text)

@@ -78,6 +78,20 @@ def edges():
     return pll.read_edges(paths[0], RELEASE_S)
 
 
+def print_resolution():
+    """Step of the printed edge times where the run echoed them to six digits
+    (an older form of the deck), or None where it printed twelve."""
+    paths = glob.glob(f"{OUT}/transistors/spec/pll_lock/*/pll_edges.txt")
+    if not paths:
+        return None
+    with open(paths[0]) as stream:
+        last = [line.split() for line in stream if line.startswith("ref_edge")]
+    if not last:
+        return None
+    value = float(last[-1][1])
+    return 10.0 ** (np.floor(np.log10(value)) - 5)
+
+
 def vctrl_record():
     paths = glob.glob(f"{OUT}/transistors/spec/pll_lock/*/pll_vctrl.txt")
     if not paths:
@@ -87,18 +101,22 @@ def vctrl_record():
 
 
 def judge():
-    """Lock time, final phase error and final frequency error of the run."""
+    """Lock time, final phase error, and the frequency error from the lock
+    to the last divider edge (the last TAIL periods if unlocked)."""
     ref, div = edges()
     result = {"ref_edges": len(ref), "div_edges": len(div)}
-    periods = np.diff(div[-TAIL - 1:])
-    result["final_ppm"] = (1 / (F_REF * np.mean(periods)) - 1) * 1e6
-    result["final_khz"] = result["final_ppm"] * N * F_REF * 1e-9
+    start = div[-TAIL - 1]
     try:
         locked_at, phase, _ = pll.lock_time(ref, div, N, F_REF, PHASE_BAND, PPM_BAND)
         result["lock_us"] = locked_at * 1e6
         result["phase_ps"] = phase * 1e12
+        start = locked_at
     except pll.PllError as error:
         result["unlocked"] = str(error)
+    span = div[div >= start]
+    result["periods"] = len(span) - 1
+    result["final_ppm"] = ((len(span) - 1) / (F_REF * (span[-1] - span[0])) - 1) * 1e6
+    result["final_khz"] = result["final_ppm"] * N * F_REF * 1e-9
     return result
 
 
@@ -149,7 +167,7 @@ def write(results, verdict, origin, timing):
             rows.append(["Phase error at the last divider edge", f"{verdict['phase_ps']:.1f} ps"])
         else:
             rows.append(["Lock time, transistors", f"not locked: {verdict['unlocked']}"])
-        rows.append([f"Frequency error over the last {TAIL} divider periods",
+        rows.append([f"Frequency error over the last {verdict['periods']} divider periods",
                      f"{verdict['final_ppm']:+.2f} ppm ({verdict['final_khz']:+.1f} kHz)"])
         rows.append(["REF and divider edges in the record",
                      f"{verdict['ref_edges']} and {verdict['div_edges']}"])
@@ -202,6 +220,11 @@ def write(results, verdict, origin, timing):
         *table,
         "",
     ]
+    resolution = print_resolution()
+    if resolution:
+        text += [*wrap(f"The run printed its edge times to six digits, {resolution * 1e12:.0f} ps "
+                       "at the end of the record, so the five-period frequency of the lock "
+                       f"criterion is known within {resolution * F_REF / 5 * 1e6:.0f} ppm there."), ""]
     if results["transistors"]["failed"]:
         text += [*wrap("signoff reported the transistor run as failed: "
                        f"{results['transistors']['failed']}. The edges and VCTRL above come from "
