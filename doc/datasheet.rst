@@ -526,10 +526,11 @@ Phase noise estimate at 1 MHz (dBc/Hz)         -104.3    -102.1    -101.6     -1
 
 .. end generated
 
-The closed loop on transistors locks from PLLPD falling at tt
-(doc/pll_lock.rst, ``make pll_lock``), and the divider counts every code at
-tt (doc/pll_codes.rst, ``make pll_codes``). The PLL's open items are listed
-in section 13.
+The closed loop on transistors locks 2.86 us after PLLPD falls at tt,
+against the model's 2.58 us, with VCTRL at about 0.81 V and a static phase
+offset of 0.26 ns (doc/pll_lock.rst, ``make pll_lock`` on commit 7377d37).
+The divider counts every code at tt (doc/pll_codes.rst, ``make pll_codes``).
+The PLL's open items are listed in section 13.
 
 11. Planted faults
 ==================
@@ -617,6 +618,10 @@ signoff/pending with the items below, which are not rows of signoff.
 * The PLL's closed loop on transistors has run at tt only, and its rows
   have not been run at the crossing corners. No row holds its power-down
   current yet.
+* After lock, VCTRL at the VCO carries 57 mV peak to peak in the
+  closed-loop run at tt, sampled every 5 ns. Its source, reference ripple or
+  the tank's second harmonic through the varactors, was not resolved, and
+  no spur row exists yet.
 * The VCO tank peaks above VDD on thin-oxide gates, about 1.47 V at tt and
   1.58 V at ff_cold, from the VCO's design runs. No reliability check has
   been made.
