@@ -110,7 +110,11 @@ build and the unit tests included). Each configuration's `signoff run` is listed
 | signoff/pf_lobuf.toml | SIGNOFF PASS | 20.4 s | 92.8 s |
 | signoff/potash_front.toml | SIGNOFF PASS | 1,731.1 s | 9,903.5 s |
 
-In potash_front.toml the rows took 1,322 s and its four planted faults 408 s of wall time. The
+A second clean-clone run, of commit bc52b6d (the same circuits and benches, with the lock
+document and the edge reader changed) and with no other job on the machine, passed in 1,881 s and
+11,167 CPU s: potash_front.toml took 1,678 s and 10,463 CPU s, pf_core.toml 124 s and 469 CPU s.
+In the run of 5d5dedd the rows of potash_front.toml took 1,322 s and its four planted faults 408 s
+of wall time. The
 clean-clone run of 22e12fd, before the PLL and with no other job on the machine, took 1,707 s and
 9,869 CPU s, and one of c23984f took 8,595 CPU s for the same work as 22e12fd, so CPU time varies
 by about 15 % on this machine, and more while other jobs run.
