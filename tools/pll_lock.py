@@ -144,17 +144,6 @@ def plot(record, model_lock_us):
     plt.close(figure)
 
 
-def wrap(text, width=76):
-    lines, line = [], ""
-    for word in text.split(" "):
-        if line and len(line) + 1 + len(word) > width:
-            lines.append(line)
-            line = word
-        else:
-            line = f"{line} {word}" if line else word
-    return lines + [line]
-
-
 def write(results, verdict, origin, timing):
     model = results["model"]
     model_lock = model["figures"].get("lock_time_us")
@@ -197,7 +186,7 @@ def write(results, verdict, origin, timing):
         "1. Acquisition from power-down",
         "==============================",
         "",
-        *wrap(f"The PLL runs on transistors from PLLPD falling at {CORNER} with CH = 2 (N = {N}), "
+        *simruns.wrap(f"The PLL runs on transistors from PLLPD falling at {CORNER} with CH = 2 (N = {N}), "
               "its pump fed by pf_bias and its LO outputs loaded with 40 fF each "
               "(benches/pll_lock.sp). VCTRL starts from the pump's power-down preset. A short "
               "current pulse across the coil starts the tank, which a noiseless simulation would "
@@ -206,7 +195,7 @@ def write(results, verdict, origin, timing):
               f"divider period lies within {PPM_BAND} ppm of the REF period, the criterion of "
               "the model bench."),
         "",
-        *wrap(origin + " The commands below were run from the project root."),
+        *simruns.wrap(origin + " The commands below were run from the project root."),
         "",
         "::",
         "",
@@ -222,11 +211,11 @@ def write(results, verdict, origin, timing):
     ]
     resolution = print_resolution()
     if resolution:
-        text += [*wrap(f"The run printed its edge times to six digits, {resolution * 1e12:.0f} ps "
+        text += [*simruns.wrap(f"The run printed its edge times to six digits, {resolution * 1e12:.0f} ps "
                        "at the end of the record, so the five-period frequency of the lock "
                        f"criterion is known within {resolution * F_REF / 5 * 1e6:.0f} ppm there."), ""]
     if results["transistors"]["failed"]:
-        text += [*wrap("signoff reported the transistor run as failed: "
+        text += [*simruns.wrap("signoff reported the transistor run as failed: "
                        f"{results['transistors']['failed']}. The edges and VCTRL above come from "
                        "the files that the run wrote."), ""]
     if os.path.exists(PLOT):

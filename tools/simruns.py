@@ -20,6 +20,18 @@ def commit_name():
     return commit
 
 
+def wrap(text, width=76):
+    """Lines of a paragraph for the generated documents."""
+    lines, line = [], ""
+    for word in text.split(" "):
+        if line and len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = word
+        else:
+            line = f"{line} {word}" if line else word
+    return lines + [line]
+
+
 def escape(text):
     """Text safe inside reStructuredText markup."""
     text = re.sub(r"([\\*`|])", r"\\\1", text)

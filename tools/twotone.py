@@ -177,17 +177,6 @@ def level_check(results):
     return rows, sentence, held
 
 
-def wrap(text, width=76):
-    lines, line = [], ""
-    for word in text.split(" "):
-        if line and len(line) + 1 + len(word) > width:
-            lines.append(line)
-            line = word
-        else:
-            line = f"{line} {word}" if line else word
-    return lines + [line]
-
-
 def write(results, commit):
     found = tones()
     if found:
@@ -220,16 +209,16 @@ def write(results, commit):
         "1. Two-tone intercept",
         "=====================",
         "",
-        *wrap(setup),
+        *simruns.wrap(setup),
         "",
-        *wrap("The IIP3 of each side is referred to the available power of one tone at the port, "
+        *simruns.wrap("The IIP3 of each side is referred to the available power of one tone at the port, "
               "and the lower side is the IIP3 of the chain. The same run gives the LNA alone from "
               "the tones and products at the mixer gates. The running mixer alone is driven by two "
               "tone currents into the LNA's drain node, so the gates see the tank and the balun "
               "as their source while RFIN rests on 50\xa0ohm (benches/twotone_mixer.sp). Its IIP3 "
               "is the differential peak amplitude at the gates."),
         "",
-        *wrap(f"These figures come from ``make\xa0twotone`` on commit {commit}, at "
+        *simruns.wrap(f"These figures come from ``make\xa0twotone`` on commit {commit}, at "
               f"{' and '.join(CORNERS)}, with the analog blocks simulated as their "
               f"{core_netlist(results)}. The commands below were run from the project root."),
         "",
@@ -240,7 +229,7 @@ def write(results, commit):
         "2. Intercept",
         "============",
         "",
-        *wrap(f"The table below compares the transistor runs at {MAIN_DBM}\xa0dBm a tone with "
+        *simruns.wrap(f"The table below compares the transistor runs at {MAIN_DBM}\xa0dBm a tone with "
               "the figures that the model bench prints for the chain and for each stage. The "
               "model takes the mixer's third-order term from a two-tone run of the running mixer "
               "and the LNA's from M1's static transfer. The mixer's static figure is listed "
@@ -248,19 +237,19 @@ def write(results, commit):
         "",
         *table([40, 30, 30], ["Quantity", *CORNERS], stages),
         "",
-        *wrap(verdict),
+        *simruns.wrap(verdict),
         "",
         "3. Level check",
         "==============",
         "",
-        *wrap(f"A third-order product grows by 3\xa0dB for each dB of input, so the run at "
+        *simruns.wrap(f"A third-order product grows by 3\xa0dB for each dB of input, so the run at "
               f"{MAIN_DBM}\xa0dBm is repeated at {CHECK_DBM}\xa0dBm at {CHECK_AT}. The table "
               "below gives the output levels of both runs in dB of the peak differential voltage, "
               "and the change from the lower level to the higher."),
         "",
         *table([34, 22, 22, 22], ["Quantity", f"{MAIN_DBM} dBm", f"{CHECK_DBM} dBm", "Change"], rows),
         "",
-        *wrap(sentence),
+        *simruns.wrap(sentence),
     ]
     # the no-break space keeps the command on one line through the wrap
     with open(DOC, "w") as stream:
