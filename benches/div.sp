@@ -1,52 +1,48 @@
-pf_divider count from the VCO at its fastest
+pf_divider count from a clock above the VCO's fastest
 * ----------------------------------------------------------------------------
-* div.sp   Divider chain count at the VCO's top frequency
+* div.sp   Divider chain count at its fastest input
 * ----------------------------------------------------------------------------
 
 .include $ROOT/cells/pf_divider.spice
-.include $ROOT/cells/pf_vco_coil.spice
 
 .param ch0    = 0
 .param ch1    = 1
 .param t_on   = 0.5n
-.param t_stop = 75n
+.param t_stop = 70n
 .csparam ch0  = {ch0}
 .csparam ch1  = {ch1}
+
+* The chain counts from a clock a few per cent above the VCO's fastest at
+* every corner and crossing (the vco bench holds f_b0_vdd_ghz under 2.75 GHz),
+* so every frequency that an acquisition can reach is counted.
+.param f_clock = 2.85e9
+.param t_edge  = 50p
 
 * ----------------------------------------------------------------------------
 * Supplies, code and power-down
 * ----------------------------------------------------------------------------
-Vvco   vddv   0  {vdd}
 Vdiv   vddd   0  {vdd}
-Vctrl  vctrl  0  {vdd}
-Vvpd   vco_pd 0  0
 Vch0   ch0    0  {ch0*vdd}
 Vch1   ch1    0  {ch1*vdd}
 Vpd    pd     0  PWL(0 {vdd}  {t_on} {vdd}  {t_on+50p} 0)
 
 * ----------------------------------------------------------------------------
-* VCO and chain
+* Clock and chain
 * ----------------------------------------------------------------------------
-Xcoil  lp ln vddv                         pf_vco_coil
-Xvco   lp ln vctrl vco_pd outp outn vddv 0 pf_vco
-Xdiv   outp ch0 ch1 pd divout vddd 0      pf_divider
-Coutn  outn   0  40f
+* 50 ps edges through 200 ohm stand for the squarer's last inverter, whose
+* edges into the chain are 50 to 70 ps.
+Vck    cks    0  PULSE(0 {vdd} 0.2n {t_edge} {t_edge} {0.5/f_clock-t_edge} {1/f_clock})
+Rck    cks    ck 200
+Xdiv   ck ch0 ch1 pd divout vddd 0        pf_divider
 Cpfd   divout 0  10f
 
-* A kick of 1 mA for 100 ps left the squarers idle for 5 ns at ss_cold, so the
-* kick is 3 mA for 150 ps. The chain leaves power-down with the kick, as it
-* does in the PLL, and sees the VCO's first runt edges.
-Ikick  0 lp  PULSE(0 3m 0.1n 20p 20p 150p 1)
-
-* A 5 ps step with reltol 1e-3 counts the same and reads the VCO 0.14 % low
-* against a 3 ps step with reltol 1e-4, at half the CPU.
 .tran 5p {t_stop} 0 5p
 
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
 .control
-save v(vddd) v(outp) v(divout) i(vdiv)
+save v(vddd) v(ck) v(divout) i(vdiv)
 option reltol=1e-3
 run
 
@@ -72,7 +68,7 @@ if t_a > 0 & t_b > t_a
   let t_prev = t_a
   while k < 1000
     let t_edge = -1
-    meas tran t_edge when v(outp)=$&vmid rise=$&k td=$&t_a
+    meas tran t_edge when v(ck)=$&vmid rise=$&k td=$&t_a
     if t_edge <= t_prev
       break
     end

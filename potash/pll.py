@@ -181,13 +181,14 @@ class _Step:
 
 
 def acquire(tuning, pump, loop_filter, n, f_ref, v_start, t_stop,
-            first_ref=None, divider_max=None, substep=1e-9, supply=None):
+            first_ref=None, divider_max=None, substep=1e-9, supply=None, cycles=0.0):
     """Steps the loop from power-down release with the measured blocks.
 
     The PFD is ideal and its reset pulse is left out. The pump currents come
     from the DC sweep, so they fall off near the rails, and VCTRL is held
     within the supply. Above divider_max the divider is taken to drop every
-    count, so only REF edges reach the PFD.
+    count, so only REF edges reach the PFD. cycles is the VCO cycles the
+    divider has already counted at t = 0, as the band search leaves it.
     """
     period = 1 / f_ref
     first_ref = 0.5 * period if first_ref is None else first_ref
@@ -197,7 +198,9 @@ def acquire(tuning, pump, loop_filter, n, f_ref, v_start, t_stop,
 
     x = np.full(3, float(v_start))
     t = 0.0
-    cycles = 0.0
+    cycles = float(cycles)
+    if not 0 <= cycles < n:
+        raise PllError(f"the divider cannot start {cycles} cycles into a count of {n}")
     next_ref = first_ref
     up = down = False
     ref_edges, div_edges, times, vctrl = [], [], [], []
@@ -240,6 +243,50 @@ def acquire(tuning, pump, loop_filter, n, f_ref, v_start, t_stop,
             up = down = False
 
     return Acquisition(np.array(ref_edges), np.array(div_edges), np.array(times), np.array(vctrl))
+
+
+# ============================================================================
+# Band search
+# ============================================================================
+
+@dataclass
+class Search:
+    code: int
+    counts: list
+    closed_at: float
+    cycles: float
+
+
+def band_search(frequencies, n, f_ref, window, settle, first_ref=None):
+    """Steps the band search with VTUNE held at its preset.
+
+    frequencies[code] is the VCO's frequency at the preset. From the first REF
+    edge each code is held for settle REF periods and the divider's edges over
+    the next window periods are counted. The code whose count lies nearest
+    window is kept, the lower code on a tie, and the loop closes at the REF
+    edge that ends the last count. The divider runs on through the code
+    changes, so its phase carries from one count to the next.
+    """
+    frequencies = [float(value) for value in frequencies]
+    if not frequencies or not all(math.isfinite(f) and f > 0 for f in frequencies):
+        raise PllError(f"band search: frequencies {frequencies} are not all positive")
+    if window < 1 or settle < 0:
+        raise PllError(f"band search: window {window} or settle {settle} is out of range")
+    period = 1 / f_ref
+    first_ref = 0.5 * period if first_ref is None else first_ref
+
+    # divider phase in whole outputs, from PLLPD falling
+    phase = first_ref * frequencies[0] / n
+    counts = []
+    for frequency in frequencies:
+        phase += settle * period * frequency / n
+        start = phase
+        phase += window * period * frequency / n
+        counts.append(math.floor(phase) - math.floor(start))
+    code = min(range(len(counts)), key=lambda index: (abs(counts[index] - window), index))
+    closed_at = first_ref + len(frequencies) * (settle + window) * period
+    cycles = (phase - math.floor(phase)) * n
+    return Search(code, counts, closed_at, cycles)
 
 
 def read_edges(path, offset=0.0):

@@ -274,3 +274,42 @@ def test_leeson_slope_and_floor():
     assert near - far == pytest.approx(20, abs=0.1)
     floor = 10 * math.log10(2 * 2 * pll.BOLTZMANN * 300 / 1e-3)
     assert pll.leeson(1e10, 2.44e9, 10, 1e-3) == pytest.approx(floor, abs=0.01)
+
+
+# ============================================================================
+# Band search
+# ============================================================================
+
+@pytest.mark.parametrize("frequencies, code", [((1.2, 1.0, 0.8, 0.6), 1),
+                                               ((0.6, 0.8, 1.0, 1.2), 2)])
+def test_band_search_keeps_the_nearest_code(frequencies, code):
+    search = pll.band_search([F_LOCK * f for f in frequencies], N, F_REF, window=10, settle=2,
+                             first_ref=25e-9)
+    assert search.code == code
+    assert search.counts[code] == 10
+    assert search.counts == sorted(search.counts, reverse=frequencies[0] > frequencies[-1])
+    assert search.closed_at == pytest.approx(25e-9 + 4 * 12 / F_REF)
+    assert 0 <= search.cycles < N
+
+
+def test_band_search_counts_and_ties():
+    # 11 and 9 edges lie equally far from 10, so the lower code wins
+    search = pll.band_search([1.1 * F_LOCK, 0.9 * F_LOCK], N, F_REF, window=10, settle=0,
+                             first_ref=0)
+    assert search.counts == [11, 9]
+    assert search.code == 0
+    assert search.closed_at == pytest.approx(2 * 10 / F_REF)
+
+
+@pytest.mark.parametrize("frequencies, window, settle", [([], 10, 2), ([F_LOCK, -F_LOCK], 10, 2),
+                                                         ([F_LOCK, math.nan], 10, 2),
+                                                         ([F_LOCK], 0, 2), ([F_LOCK], 10, -1)])
+def test_band_search_fails_on_garbled_input(frequencies, window, settle):
+    with pytest.raises(pll.PllError):
+        pll.band_search(frequencies, N, F_REF, window, settle)
+
+
+def test_acquisition_starts_from_the_search_phase():
+    with pytest.raises(pll.PllError):
+        pll.acquire(linear_tuning(), flat_pump(), second_order(), N, F_REF, 0.6, 1e-6,
+                    cycles=N + 1)
