@@ -69,6 +69,22 @@ build/pf_seq_tb.vvp: rtl/pf_seq.sv rtl/pf_seq_tb.sv | build
 seq_sim:
 	bash benches/seq_sim.sh
 
+# The kit's delay gates alone, because the whole cell file stops Icarus under
+# -gspecify, which the SDF annotation of the delay gates needs
+build/pf_pllctl_cells.v: | build
+	awk '/^`timescale/ { scale = $$0 } \
+	     /^module sg13g2_dlygate4sd[13]_1 / { print scale; keep = 1 } \
+	     keep { print } /^endmodule/ { keep = 0 }' \
+	    $(STDCELL)/verilog/sg13g2_stdcell.v > $@
+
+build/pf_pllctl_tb.vvp: rtl/pf_pllctl.sv rtl/pf_pllctl_tb.sv build/pf_pllctl_cells.v | build
+	$(IVERILOG) -gspecify -o $@ $^
+
+.PHONY: pll_sim
+
+pll_sim:
+	bash benches/pll_sim.sh
+
 # ----------------------------------------------------------------------------
 # Cell netlist
 # ----------------------------------------------------------------------------

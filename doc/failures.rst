@@ -372,6 +372,24 @@ pf_bbsf as schematic. The new blocks were drawn with few wide fingers (32,
 22 and 40 extracted devices) and the LO buffer bench runs at a 2 ps step,
 but the whole CI run still exceeds its CPU budget (README, section 5).
 
+6.7 Receive runs at a 20 ps print step
+--------------------------------------
+Both receive decks take their largest step from the 10 ps print step of
+their transient. With 20 ps in both, one receive run at tt and PD 48 ns
+before REF (commit 9066a0d, two runs side by side on the machine) took
+351 CPU s against 302 s at 10 ps, and its conversion gain read 20.06 dB
+against 20.27 dB. The step is set by the LO edges, as in 6.5, and the
+coarser print grid only moved the gain, so 10 ps was kept.
+
+6.8 Both REF phases at every corner
+-----------------------------------
+The binding wake and gain figures sit at the later REF phase at every
+corner but tt, so the earlier phase at ss_hot, ss_cold and ff_cold (about
+1,500 CPU s of a CI run) could leave CI for a make target. The
+specification's locked rows conversion_gain, wake_settle, rdy_after_settle
+and rdy_by each name both phases at every corner, so signoff runs them all,
+and the cut was not made.
+
 7. Model bench
 ==============
 

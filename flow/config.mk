@@ -1,16 +1,18 @@
 # ----------------------------------------------------------------------------
-# config.mk   Stock-flow settings for the wake-up sequencer
+# config.mk   Stock-flow settings for the sequencer and PLL control
 # ----------------------------------------------------------------------------
 
-SEQ_ROOT    ?= $(abspath $(dir $(DESIGN_CONFIG))/..)
+LOGIC_ROOT  ?= $(abspath $(dir $(DESIGN_CONFIG))/..)
 KIT_LIB_DIR  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
-export DESIGN_NAME        = pf_seq
-export DESIGN_NICKNAME    = pf_seq
+export DESIGN_NAME        = pf_logic
+export DESIGN_NICKNAME    = pf_logic
 export PLATFORM           = ihp-sg13g2
 
-export VERILOG_FILES      = $(SEQ_ROOT)/rtl/pf_seq.sv
-export SDC_FILE           = $(SEQ_ROOT)/flow/pf_seq.sdc
+export VERILOG_FILES      = $(LOGIC_ROOT)/rtl/pf_logic.sv \
+                            $(LOGIC_ROOT)/rtl/pf_seq.sv \
+                            $(LOGIC_ROOT)/rtl/pf_pllctl.sv
+export SDC_FILE           = $(LOGIC_ROOT)/flow/pf_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Corners
@@ -24,13 +26,18 @@ export HOLD_SLACK_MARGIN  = 0.1
 export DIE_AREA           = 0 0 160 160
 export CORE_AREA          = 20 20 140 140
 
+# The sampling delay gates must survive buffer removal and resizing
+export PRE_FLOORPLAN_TCL  = $(LOGIC_ROOT)/flow/keep_delays.tcl
+export PRE_CTS_TCL        = $(LOGIC_ROOT)/flow/free_delay_inputs.tcl
+export POST_CTS_TCL       = $(LOGIC_ROOT)/flow/keep_delays.tcl
+
 # Clock tree
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
 # Routing
-export MAKE_TRACKS        = $(SEQ_ROOT)/flow/make_tracks.tcl
-export FASTROUTE_TCL      = $(SEQ_ROOT)/flow/fastroute.tcl
+export MAKE_TRACKS        = $(LOGIC_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL      = $(LOGIC_ROOT)/flow/fastroute.tcl
 
 # Decap fillers go in after routing, and their inner Metal1 can meet routed wires
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# seq_flow.sh   Sequencer through the stock ORFS flow
+# seq_flow.sh   Sequencer and PLL control through the stock ORFS flow
 # ----------------------------------------------------------------------------
 
 set -euo pipefail
@@ -36,8 +36,8 @@ import sys
 from pathlib import Path
 
 work = Path(sys.argv[1])
-logs = work / "logs/ihp-sg13g2/pf_seq/base"
-reports = work / "reports/ihp-sg13g2/pf_seq/base"
+logs = work / "logs/ihp-sg13g2/pf_logic/base"
+reports = work / "reports/ihp-sg13g2/pf_logic/base"
 
 
 def fail(message):

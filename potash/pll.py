@@ -257,34 +257,54 @@ class Search:
     cycles: float
 
 
-def band_search(frequencies, n, f_ref, window, settle, first_ref=None):
-    """Steps the band search with VTUNE held at its preset.
+def band_search(frequencies, n, f_ref, window, settle, pass_count, start=3, first_ref=None):
+    """Steps the binary band search with VTUNE held at its preset.
 
-    frequencies[code] is the VCO's frequency at the preset. From the first REF
-    edge each code is held for settle REF periods and the divider's edges over
-    the next window periods are counted. The code whose count lies nearest
-    window is kept, the lower code on a tie, and the loop closes at the REF
-    edge that ends the last count. The divider runs on through the code
-    changes, so its phase carries from one count to the next.
+    frequencies[code] is the VCO's frequency at the preset for each of the
+    four codes. REF edges are numbered from 0 at first_ref. Code 2 runs from
+    PLLPD falling, and the divider's edges from REF edge start to start +
+    window are counted: at least pass_count sets the high bit. The code
+    {high bit, 1} then runs from two edges later and is counted from settle
+    edges after the first count's end, which sets the low bit, and the loop
+    closes two edges after the second count. The divider runs on through the
+    code changes, so its phase carries from one count to the next.
     """
     frequencies = [float(value) for value in frequencies]
-    if not frequencies or not all(math.isfinite(f) and f > 0 for f in frequencies):
-        raise PllError(f"band search: frequencies {frequencies} are not all positive")
-    if window < 1 or settle < 0:
-        raise PllError(f"band search: window {window} or settle {settle} is out of range")
+    if len(frequencies) != 4 or not all(math.isfinite(f) and f > 0 for f in frequencies):
+        raise PllError(f"band search: {frequencies} are not four positive frequencies")
+    if window < 1 or settle < 2 or not 0 < pass_count <= window or start < 0:
+        raise PllError(f"band search: window {window}, settle {settle}, pass count "
+                       f"{pass_count} or start {start} is out of range")
     period = 1 / f_ref
     first_ref = 0.5 * period if first_ref is None else first_ref
 
-    # divider phase in whole outputs, from PLLPD falling
-    phase = first_ref * frequencies[0] / n
+    def edge(index):
+        return first_ref + index * period
+
+    # divider phase in whole outputs, code by code from PLLPD falling
+    phase = 0.0
+    now = 0.0
+
+    def run(code, until):
+        nonlocal phase, now
+        phase += (until - now) * frequencies[code] / n
+        now = until
+        return phase
+
+    code = 2
     counts = []
-    for frequency in frequencies:
-        phase += settle * period * frequency / n
-        start = phase
-        phase += window * period * frequency / n
-        counts.append(math.floor(phase) - math.floor(start))
-    code = min(range(len(counts)), key=lambda index: (abs(counts[index] - window), index))
-    closed_at = first_ref + len(frequencies) * (settle + window) * period
+    first_start = start
+    second_start = start + window + settle
+    for begin, bit in ((first_start, 1), (second_start, 0)):
+        opened = run(code, edge(begin))
+        closed = run(code, edge(begin + window))
+        counts.append(math.floor(closed) - math.floor(opened))
+        passed = counts[-1] >= pass_count
+        run(code, edge(begin + window + 2))
+        code = (code & ~(1 << bit)) | (passed << bit)
+        if bit == 1:
+            code |= 1
+    closed_at = edge(second_start + window + 2)
     cycles = (phase - math.floor(phase)) * n
     return Search(code, counts, closed_at, cycles)
 

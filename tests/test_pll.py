@@ -280,33 +280,38 @@ def test_leeson_slope_and_floor():
 # Band search
 # ============================================================================
 
-@pytest.mark.parametrize("frequencies, code", [((1.2, 1.0, 0.8, 0.6), 1),
-                                               ((0.6, 0.8, 1.0, 1.2), 2)])
-def test_band_search_keeps_the_nearest_code(frequencies, code):
-    search = pll.band_search([F_LOCK * f for f in frequencies], N, F_REF, window=10, settle=2,
-                             first_ref=25e-9)
+@pytest.mark.parametrize("frequencies, code", [((1.10, 1.05, 1.00, 0.95), 2),
+                                               ((0.95, 1.00, 1.05, 1.10), 3),
+                                               ((1.30, 1.20, 1.10, 1.02), 3),
+                                               ((0.90, 0.88, 0.86, 0.84), 0),
+                                               ((1.06, 0.95, 0.90, 0.85), 0),
+                                               ((1.12, 1.06, 0.97, 0.90), 1)])
+def test_band_search_keeps_the_slowest_passing_code(frequencies, code):
+    search = pll.band_search([F_LOCK * f for f in frequencies], N, F_REF, window=50, settle=3,
+                             pass_count=49, first_ref=25e-9)
     assert search.code == code
-    assert search.counts[code] == 10
-    assert search.counts == sorted(search.counts, reverse=frequencies[0] > frequencies[-1])
-    assert search.closed_at == pytest.approx(25e-9 + 4 * 12 / F_REF)
+    assert search.counts[0] == pytest.approx(50 * frequencies[2], abs=1)
+    assert search.closed_at == pytest.approx(25e-9 + 108 / F_REF)
     assert 0 <= search.cycles < N
 
 
-def test_band_search_counts_and_ties():
-    # 11 and 9 edges lie equally far from 10, so the lower code wins
-    search = pll.band_search([1.1 * F_LOCK, 0.9 * F_LOCK], N, F_REF, window=10, settle=0,
-                             first_ref=0)
-    assert search.counts == [11, 9]
-    assert search.code == 0
-    assert search.closed_at == pytest.approx(2 * 10 / F_REF)
+def test_band_search_counts_through_the_code_change():
+    # 100 divider periods a window at exactly N REF periods count 100 each,
+    # whatever the phase the first code leaves
+    search = pll.band_search([F_LOCK, F_LOCK, 1.5 * F_LOCK, F_LOCK], N, F_REF, window=100,
+                             settle=3, pass_count=99, first_ref=0)
+    assert search.counts == [150, 100]
+    assert search.code == 3
 
 
-@pytest.mark.parametrize("frequencies, window, settle", [([], 10, 2), ([F_LOCK, -F_LOCK], 10, 2),
-                                                         ([F_LOCK, math.nan], 10, 2),
-                                                         ([F_LOCK], 0, 2), ([F_LOCK], 10, -1)])
-def test_band_search_fails_on_garbled_input(frequencies, window, settle):
+@pytest.mark.parametrize("frequencies, window, settle, pass_count",
+                         [([F_LOCK] * 3, 50, 3, 49), ([F_LOCK, -F_LOCK, F_LOCK, F_LOCK], 50, 3, 49),
+                          ([F_LOCK, math.nan, F_LOCK, F_LOCK], 50, 3, 49),
+                          ([F_LOCK] * 4, 0, 3, 49), ([F_LOCK] * 4, 50, 1, 49),
+                          ([F_LOCK] * 4, 50, 3, 51)])
+def test_band_search_fails_on_garbled_input(frequencies, window, settle, pass_count):
     with pytest.raises(pll.PllError):
-        pll.band_search(frequencies, N, F_REF, window, settle)
+        pll.band_search(frequencies, N, F_REF, window, settle, pass_count)
 
 
 def test_acquisition_starts_from_the_search_phase():

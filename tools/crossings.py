@@ -20,7 +20,10 @@ WORKERS = int(os.environ.get("CROSSINGS_WORKERS", "2"))
 BLOCKS = [("pf_core",  "lna"),
           ("pf_lobuf", "lobuf"),
           ("pf_bbsf",  "bbsf"),
-          ("pf_bias",  "bias_start")]
+          ("pf_bias",  "bias_start"),
+          ("pf_vco",   "vco"),
+          ("pf_div23", "div"),
+          ("pf_pfdcp", "cp")]
 
 def describe(corner):
     passives = "/".join(sorted({corner.get(part, "typ") for part in ("res", "cap", "hbt")}))

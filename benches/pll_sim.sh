@@ -1,0 +1,126 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# pll_sim.sh   Runs the PLL control testbench in Icarus
+# ----------------------------------------------------------------------------
+
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+lib_dir=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+make -s build/pf_pllctl_tb.vvp
+
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+# ============================================================================
+# Delay-gate timing
+# ============================================================================
+
+# The kit's Verilog models carry zero delays, so each Liberty corner's delay
+# gate is written into an SDF file. The PFD's reset pulse follows the same
+# corner (280 to 530 ps).
+corners=(slow typ fast)
+declare -A liberty=(
+    [slow]=sg13g2_stdcell_slow_1p08V_125C.lib
+    [typ]=sg13g2_stdcell_typ_1p20V_25C.lib
+    [fast]=sg13g2_stdcell_fast_1p32V_m40C.lib
+)
+declare -A reset_ns=([slow]=0.53 [typ]=0.40 [fast]=0.28)
+
+for corner in "${corners[@]}"; do
+    python3 - "$lib_dir/${liberty[$corner]}" "$work/$corner.sdf" <<'EOF'
+import bisect
+import re
+import sys
+
+SLEW = 0.06     # ns, a delay gate's own output
+LOAD = 0.004    # pF, the next gate, a clock pin and wire
+CHAINS = {"fine": ["sg13g2_dlygate4sd3_1"] * 2 + ["sg13g2_dlygate4sd1_1"],
+          "coarse": ["sg13g2_dlygate4sd3_1"] * 5}
+
+text = open(sys.argv[1]).read()
+
+
+def table(block, kind):
+    match = re.search(kind + r" \([^)]*\) \{\s*index_1 \(\"([^\"]*)\"\);\s*"
+                      r"index_2 \(\"([^\"]*)\"\);\s*values \((.*?)\);", block, re.S)
+    slews = [float(x) for x in match.group(1).split(",")]
+    loads = [float(x) for x in match.group(2).split(",")]
+    rows = [[float(x) for x in row.split(",")] for row in re.findall(r"\"([^\"]*)\"", match.group(3))]
+    return slews, loads, rows
+
+
+def lookup(cell, kind):
+    start = text.index(f"cell ({cell})")
+    slews, loads, rows = table(text[start:text.index("cell (", start + 10)], kind)
+
+    def place(axis, value):
+        index = min(max(bisect.bisect(axis, value) - 1, 0), len(axis) - 2)
+        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+    i, di = place(slews, SLEW)
+    j, dj = place(loads, LOAD)
+    low = rows[i][j] + (rows[i][j + 1] - rows[i][j]) * dj
+    high = rows[i + 1][j] + (rows[i + 1][j + 1] - rows[i + 1][j]) * dj
+    return low + (high - low) * di
+
+
+with open(sys.argv[2], "w") as sdf:
+    sdf.write('(DELAYFILE (SDFVERSION "3.0") (DESIGN "pf_pllctl") (TIMESCALE 1ns)\n')
+    for side in ("ref", "div"):
+        for tap, cells in CHAINS.items():
+            for stage, cell in enumerate(cells):
+                rise, fall = lookup(cell, "cell_rise"), lookup(cell, "cell_fall")
+                sdf.write(f' (CELL (CELLTYPE "{cell}") (INSTANCE {side}_{tap}_delay_{stage})\n'
+                          f'  (DELAY (ABSOLUTE (IOPATH A X ({rise:.3f}) ({fall:.3f})))))\n')
+    sdf.write(")\n")
+EOF
+done
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+total_failures=0
+total_unknowns=0
+search_us=""
+lock_us=""
+
+for corner in "${corners[@]}"; do
+    log=$work/$corner.log
+    if ! vvp -n build/pf_pllctl_tb.vvp +sdf="$work/$corner.sdf" +corner="$corner" \
+            +reset_ns="${reset_ns[$corner]}" > "$log" 2>&1; then
+        cat "$log"
+        echo "pll_sim: vvp failed at $corner" >&2
+        exit 1
+    fi
+    grep -v -E '^(failures|unknown_outputs|search_us|lock_us) = ' "$log" || true
+
+    # An SDF file that does not match leaves the gates without delay
+    if grep -q 'SDF ERROR' "$log"; then
+        echo "pll_sim: delay annotation failed at $corner" >&2
+        exit 1
+    fi
+
+    # Every figure must be printed
+    for figure in failures unknown_outputs search_us lock_us; do
+        if ! grep -Eq "^$figure = [0-9.]+$" "$log"; then
+            echo "pll_sim: no $figure line at $corner" >&2
+            exit 1
+        fi
+    done
+
+    failures=$(sed -n 's/^failures = //p' "$log")
+    unknowns=$(sed -n 's/^unknown_outputs = //p' "$log")
+    total_failures=$((total_failures + failures))
+    total_unknowns=$((total_unknowns + unknowns))
+    search_us=$(printf '%s\n%s\n' "$search_us" "$(sed -n 's/^search_us = //p' "$log")" | sort -g | tail -n 1)
+    lock_us=$(printf '%s\n%s\n' "$lock_us" "$(sed -n 's/^lock_us = //p' "$log")" | sort -g | tail -n 1)
+done
+
+echo "search_us = $search_us"
+echo "lock_us = $lock_us"
+echo "failures = $total_failures"
+echo "unknown_outputs = $total_unknowns"
