@@ -31,51 +31,21 @@ declare -A reset_ns=([slow]=0.53 [typ]=0.40 [fast]=0.28)
 
 for corner in "${corners[@]}"; do
     python3 - "$lib_dir/${liberty[$corner]}" "$work/$corner.sdf" <<'EOF'
-import bisect
-import re
 import sys
+
+sys.path.insert(0, ".")
+from potash import liberty
 
 SLEW = 0.06     # ns, a delay gate's own output
 LOAD = 0.004    # pF, the next gate, a clock pin and wire
 CHAINS = {"fine": ["sg13g2_dlygate4sd3_1"] * 2 + ["sg13g2_dlygate4sd1_1"],
           "coarse": ["sg13g2_dlygate4sd3_1"] * 5}
 
-text = open(sys.argv[1]).read()
-
-
-def table(block, kind):
-    match = re.search(kind + r" \([^)]*\) \{\s*index_1 \(\"([^\"]*)\"\);\s*"
-                      r"index_2 \(\"([^\"]*)\"\);\s*values \((.*?)\);", block, re.S)
-    slews = [float(x) for x in match.group(1).split(",")]
-    loads = [float(x) for x in match.group(2).split(",")]
-    rows = [[float(x) for x in row.split(",")] for row in re.findall(r"\"([^\"]*)\"", match.group(3))]
-    return slews, loads, rows
-
-
-def lookup(cell, kind):
-    start = text.index(f"cell ({cell})")
-    slews, loads, rows = table(text[start:text.index("cell (", start + 10)], kind)
-
-    def place(axis, value):
-        index = min(max(bisect.bisect(axis, value) - 1, 0), len(axis) - 2)
-        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
-
-    i, di = place(slews, SLEW)
-    j, dj = place(loads, LOAD)
-    low = rows[i][j] + (rows[i][j + 1] - rows[i][j]) * dj
-    high = rows[i + 1][j] + (rows[i + 1][j + 1] - rows[i + 1][j]) * dj
-    return low + (high - low) * di
-
-
-with open(sys.argv[2], "w") as sdf:
-    sdf.write('(DELAYFILE (SDFVERSION "3.0") (DESIGN "pf_pllctl") (TIMESCALE 1ns)\n')
-    for side in ("ref", "div"):
-        for tap, cells in CHAINS.items():
-            for stage, cell in enumerate(cells):
-                rise, fall = lookup(cell, "cell_rise"), lookup(cell, "cell_fall")
-                sdf.write(f' (CELL (CELLTYPE "{cell}") (INSTANCE {side}_{tap}_delay_{stage})\n'
-                          f'  (DELAY (ABSOLUTE (IOPATH A X ({rise:.3f}) ({fall:.3f})))))\n')
-    sdf.write(")\n")
+instances = [(f"{side}_{tap}_delay_{stage}", cell)
+             for side in ("ref", "div") for tap, cells in CHAINS.items()
+             for stage, cell in enumerate(cells)]
+with open(sys.argv[1]) as library, open(sys.argv[2], "w") as out:
+    out.write(liberty.sdf(library.read(), "pf_pllctl", instances, SLEW, LOAD))
 EOF
 done
 
