@@ -87,18 +87,10 @@ pll_sim:
 
 # Co-simulation image with the delay gates at the typical corner, the slew
 # and load as benches/pll_sim.sh takes them
-PLLCTL_SDF := import sys; sys.path.insert(0, "."); from potash import liberty; \
-    chains = {"fine": ["sg13g2_dlygate4sd3_1"] * 2 + ["sg13g2_dlygate4sd1_1"], \
-              "coarse": ["sg13g2_dlygate4sd3_1"] * 5}; \
-    gates = [(f"{side}_{tap}_delay_{stage}", cell) for side in ("ref", "div") \
-             for tap, cells in chains.items() for stage, cell in enumerate(cells)]; \
-    text = liberty.sdf(open(sys.argv[1]).read(), "pf_pllctl", gates, 0.06, 0.004); \
-    open(sys.argv[2], "w").write(text)
-
 PLLCTL_COSIM := rtl/pf_pllctl_cosim.sv rtl/pf_pllctl.sv build/pf_pllctl_cells.v
 
 build/pf_pllctl_typ.sdf: potash/liberty.py $(LIBERTY) | build
-	$(PYTHON) -c '$(PLLCTL_SDF)' $(LIBERTY) $@
+	$(PYTHON) -m potash.liberty $(LIBERTY) $@
 
 build/pf_pllctl.vvp: $(PLLCTL_COSIM) build/pf_pllctl_typ.sdf | build
 	$(IVERILOG) -gspecify -s pf_pllctl_cosim \

@@ -30,23 +30,7 @@ declare -A liberty=(
 declare -A reset_ns=([slow]=0.53 [typ]=0.40 [fast]=0.28)
 
 for corner in "${corners[@]}"; do
-    python3 - "$lib_dir/${liberty[$corner]}" "$work/$corner.sdf" <<'EOF'
-import sys
-
-sys.path.insert(0, ".")
-from potash import liberty
-
-SLEW = 0.06     # ns, a delay gate's own output
-LOAD = 0.004    # pF, the next gate, a clock pin and wire
-CHAINS = {"fine": ["sg13g2_dlygate4sd3_1"] * 2 + ["sg13g2_dlygate4sd1_1"],
-          "coarse": ["sg13g2_dlygate4sd3_1"] * 5}
-
-instances = [(f"{side}_{tap}_delay_{stage}", cell)
-             for side in ("ref", "div") for tap, cells in CHAINS.items()
-             for stage, cell in enumerate(cells)]
-with open(sys.argv[1]) as library, open(sys.argv[2], "w") as out:
-    out.write(liberty.sdf(library.read(), "pf_pllctl", instances, SLEW, LOAD))
-EOF
+    python3 -m potash.liberty "$lib_dir/${liberty[$corner]}" "$work/$corner.sdf"
 done
 
 # ============================================================================

@@ -69,3 +69,35 @@ def sdf(library, design, instances, slew, load):
                      f'  (DELAY (ABSOLUTE (IOPATH A X ({rise:.3f}) ({fall:.3f})))))')
     lines.append(")")
     return "\n".join(lines) + "\n"
+
+
+# ============================================================================
+# pf_pllctl's sampling chains
+# ============================================================================
+# Each gate sees its own kind's output edge and the next gate, a clock pin and
+# a short wire.
+CHAIN_SLEW_NS = 0.06
+CHAIN_LOAD_PF = 0.004
+CHAINS = {"fine":   ["sg13g2_dlygate4sd3_1"] * 2 + ["sg13g2_dlygate4sd1_1"],
+          "coarse": ["sg13g2_dlygate4sd3_1"] * 5}
+
+
+def pllctl_sdf(library):
+    gates = [(f"{side}_{tap}_delay_{stage}", cell)
+             for side in ("ref", "div") for tap, cells in CHAINS.items()
+             for stage, cell in enumerate(cells)]
+    return sdf(library, "pf_pllctl", gates, CHAIN_SLEW_NS, CHAIN_LOAD_PF)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise SystemExit("usage: python3 -m potash.liberty LIBERTY SDF")
+    with open(arguments[0]) as library:
+        text = pllctl_sdf(library.read())
+    with open(arguments[1], "w") as out:
+        out.write(text)
+
+
+if __name__ == "__main__":
+    import sys
+    main(sys.argv[1:])

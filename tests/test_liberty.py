@@ -78,3 +78,22 @@ def test_sdf_names_each_instance_with_rise_and_fall():
 def test_garbled_or_missing_tables_fail(library, cell, kind):
     with pytest.raises(liberty.LibertyError):
         liberty.delay(library, cell, kind, 0.2, 0.02)
+
+
+def made_up_cell(name, value):
+    table = ('          index_1 ("0.1, 0.3");\n          index_2 ("0.01, 0.03");\n'
+             f'          values ("{value}, {value}", "{value}, {value}");\n')
+    return (f"  cell ({name}) {{\n    pin (X) {{\n      timing () {{\n"
+            f"        cell_rise (delay_template) {{\n{table}        }}\n"
+            f"        cell_fall (delay_template) {{\n{table}        }}\n      }}\n    }}\n  }}\n")
+
+
+def test_pllctl_chains_name_every_gate():
+    library = ("library (made_up) {\n" + made_up_cell("sg13g2_dlygate4sd3_1", 0.4)
+               + made_up_cell("sg13g2_dlygate4sd1_1", 0.2) + "}\n")
+    text = liberty.pllctl_sdf(library)
+    assert text.count("(INSTANCE ") == 16
+    assert "(INSTANCE ref_fine_delay_2)\n  (DELAY (ABSOLUTE (IOPATH A X (0.200) (0.200)))))" in text
+    assert "(INSTANCE div_coarse_delay_4)\n  (DELAY (ABSOLUTE (IOPATH A X (0.400) (0.400)))))" in text
+    with pytest.raises(liberty.LibertyError):
+        liberty.pllctl_sdf(LIBRARY)
