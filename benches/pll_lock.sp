@@ -10,6 +10,7 @@ pll_lock closed loop on transistors from PLLPD falling
 .param t_run     = 3.6u
 .param ch0       = 0
 .param ch1       = 1
+.param band      = 1
 .csparam t_release = {t_release}
 .csparam t_stop    = {t_run + t_release}
 .csparam half      = {vdd/2}
@@ -26,11 +27,13 @@ Vref   ref    0      PULSE(0 {vdd} {t_release + 12.5n} 0.5n 0.5n 24.5n 50n)
 Vpd    pllpd  0      PWL(0 {vdd}  {t_release} {vdd}  {t_release + 0.5n} 0)
 Vch0   ch0    0      {ch0 * vdd}
 Vch1   ch1    0      {ch1 * vdd}
+Vband0 band0  0      {(band - 2*floor(band/2)) * vdd}
+Vband1 band1  0      {floor(band/2) * vdd}
 
 * ----------------------------------------------------------------------------
 * PLL and its LO loads
 * ----------------------------------------------------------------------------
-Xpll   ref    pllpd  ch0   ch1   ibcp  lop  lon  vdd  0           pf_pll
+Xpll   ref    pllpd  ch0   ch1   band0 band1 ibcp lop lon vdd 0  pf_pll
 Clop   lop    0      40f
 Clon   lon    0      40f
 
@@ -39,7 +42,7 @@ Clon   lon    0      40f
 Ikick  xpll.lp xpll.ln PULSE(0 1m {t_release + 2.5n} 20p 20p 150p 1)
 
 .control
-save v(ref) v(xpll.div) v(xpll.vtune)
+save v(ref) v(xpll.div) v(xpll.xvco.tune)
 option reltol=1e-3
 tran 5n $&t_stop 0 10p
 let period = 50n
@@ -71,7 +74,7 @@ while more
 end
 
 * VCTRL every 5 ns
-linearize v(xpll.vtune)
-wrdata pll_vctrl.txt v(xpll.vtune)
+linearize v(xpll.xvco.tune)
+wrdata pll_vctrl.txt v(xpll.xvco.tune)
 .endc
 .end

@@ -4,9 +4,10 @@ pll_model_vco tuning curve for the loop model
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/pf_vco_coil.spice
 
-.param tfirst = 6n
-.param tseg   = 7n
+.param tfirst = 60n
+.param tseg   = 22n
 .param tramp  = 0.3n
+.param band   = 1
 .csparam t_first = tfirst
 .csparam t_seg   = tseg
 
@@ -17,36 +18,39 @@ Vdd    vddv   0  {vdd}
 Vpd    pd     0  PWL(0 {vdd}  1n {vdd}  1.05n 0)
 Ikick  lp     ln  PULSE(0 1m 2.5n 20p 20p 150p 1)
 
-* 0.05 V apart where 2.44 GHz falls at every corner
-Vctrl  vctrl  0  PWL(0 {vdd/2}  1n {vdd/2}  1.3n 0
+* The varactors' gates are AC coupled and their bias settles about 60 ns
+* after PD falls, so the staircase starts there. Each step leaves the gates
+* behind VTUNE for about 15 ns, so every point is read over the last 5 ns of
+* its 22 ns. The steps are 0.05 V apart where 2.44 GHz falls in its band.
+Vctrl  vctrl  0  PWL(0 {vdd/2}  {tfirst} {vdd/2}  {tfirst+tramp} 0
 +  {tfirst+1*tseg} 0      {tfirst+1*tseg+tramp} 0.2
 +  {tfirst+2*tseg} 0.2    {tfirst+2*tseg+tramp} 0.4
 +  {tfirst+3*tseg} 0.4    {tfirst+3*tseg+tramp} 0.5
-+  {tfirst+4*tseg} 0.5    {tfirst+4*tseg+tramp} 0.6
-+  {tfirst+5*tseg} 0.6    {tfirst+5*tseg+tramp} 0.65
-+  {tfirst+6*tseg} 0.65   {tfirst+6*tseg+tramp} 0.7
-+  {tfirst+7*tseg} 0.7    {tfirst+7*tseg+tramp} 0.75
-+  {tfirst+8*tseg} 0.75   {tfirst+8*tseg+tramp} 0.8
-+  {tfirst+9*tseg} 0.8    {tfirst+9*tseg+tramp} 0.85
-+  {tfirst+10*tseg} 0.85   {tfirst+10*tseg+tramp} 0.9
-+  {tfirst+11*tseg} 0.9    {tfirst+11*tseg+tramp} 0.95
-+  {tfirst+12*tseg} 0.95   {tfirst+12*tseg+tramp} 1.05
-+  {tfirst+13*tseg} 1.05   {tfirst+13*tseg+tramp} {vdd})
++  {tfirst+4*tseg} 0.5    {tfirst+4*tseg+tramp} 0.55
++  {tfirst+5*tseg} 0.55   {tfirst+5*tseg+tramp} 0.6
++  {tfirst+6*tseg} 0.6    {tfirst+6*tseg+tramp} 0.65
++  {tfirst+7*tseg} 0.65   {tfirst+7*tseg+tramp} 0.7
++  {tfirst+8*tseg} 0.7    {tfirst+8*tseg+tramp} 0.8
++  {tfirst+9*tseg} 0.8    {tfirst+9*tseg+tramp} 0.9
++  {tfirst+10*tseg} 0.9   {tfirst+10*tseg+tramp} 1.0
++  {tfirst+11*tseg} 1.0   {tfirst+11*tseg+tramp} {vdd})
 
 Xcoil  lp ln vddv  pf_vco_coil
-Xdut   lp ln vctrl pd outp outn vddv 0  pf_vco
+Vband0 band0  0  {vdd*(band - 2*floor(band/2))}
+Vband1 band1  0  {vdd*floor(band/2)}
+Xdut   lp ln vctrl pd band0 band1 outp outn vddv 0  pf_vco
 Cloadp outp   0  40f
 Cloadn outn   0  40f
 
 .options method=gear reltol=1e-4
-.tran 4p {tfirst+14*tseg} 0 4p
+.tran 4p {tfirst+12*tseg} 0 4p
 
 .control
 save v(vddv) v(vctrl) v(outp) v(lp) v(ln)
 run
 let v_mid    = 0.5*v(vddv)[0]
-let t_settle = 2e-9
-let points   = 14
+let t_settle = 17e-9
+let points   = 12
 
 * frequency at each step over ten OUTP periods, each inside its own window
 let k = 0

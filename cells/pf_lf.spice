@@ -1,20 +1,18 @@
 * ----------------------------------------------------------------------------
-* pf_lf.spice   Third-order passive loop filter
+* pf_lf.spice   Passive loop filter, pump node to ground
 * ----------------------------------------------------------------------------
 
-.subckt pf_lf CP TUNE VSS
+.subckt pf_lf CP VSS
 
 * zero and integrating capacitor
-XR2   CP     mid    VSS   rppd     w=1u l=22.9u b=10     $ 68 kohm, 2 pi N fc / (Icp Kvco) for 1 MHz at 21 uA and 0.53 GHz/V
-XC1   mid    VSS          cap_cmim w=85.6u l=85.6u       $ 11 pF, zero at a quarter of the crossover
+* The loop crosses near 0.65 MHz, so the half REF period that the pump holds
+* its charge costs about 6 degrees.
+XR2   CP     mid    VSS   rppd     w=1u l=11.9u b=10     $ 37 kohm, 0.65 MHz at 21 uA and 0.69 GHz/V
+XC1   mid    VSS          cap_cmim w=128u l=128u         $ 24.6 pF, zero at a quarter of the crossover
 
 * ripple capacitor
-XC2   CP     VSS          cap_cmim w=16.3u l=16.3u       $ 0.4 pF, pole near 6 MHz
-
-* third pole
-* C3 stays well above the VCO's own VCTRL capacitance, which the filter's
-* AC run does not see.
-XR3   CP     TUNE   VSS   rppd     w=1u l=7.7u b=10      $ 25 kohm
-XC3   TUNE   VSS          cap_cmim w=16.3u l=16.3u       $ 0.4 pF, pole near 16 MHz
+* The third pole is the VCO's own: its 2 kohm series resistor into the
+* bypassed varactor node, near 70 MHz, so the filter has no R3 and C3.
+XC2   CP     VSS          cap_cmim w=22.6u l=22.6u       $ 0.77 pF, pole at eight times the crossover
 
 .ends pf_lf

@@ -340,3 +340,92 @@ below gives what covers each finding, or that it is not built yet.
        tail. The VCO benches and the closed-loop run start the tank with a
        short current pulse.
      - ``make pll_lock`` (doc/pll_lock.rst), vco bench
+
+5. Review of the PLL's first cut
+================================
+
+The first cut of the PLL was read as built and its cells were run on their
+own with other loads and at other corners. The plan for joining it to the
+front end was read with it. The table below gives what covers each finding
+in this project, or that it is not built yet. The joining itself (the
+LOSEL path, the PLL mode of pf_seq and the macro pins) is the next step of
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - The loop's margin left out the VCO's control node, 0.44 to 0.88 pF
+       beside a 0.4 pF C3, so the sampled loop had 36 to 38 degrees where
+       the row read 57.
+     - serious
+     - The filter's AC run carries the VCO at its locked VTUNE, so the
+       fitted C3 holds the control node. The filter was resized and the row
+       holds the margin less half a REF period.
+     - row loop_phase_margin on pm_sampled_deg at the four corners
+       (pll_model bench), vtune_cap_pf printed by the vco bench
+   * - DR30
+     - With the pump node held still, VTUNE carried 60 mV peak to peak of
+       the tank's even-order swing through the varactors.
+     - serious
+     - VTUNE is bypassed at the varactors inside pf_vco.
+     - row vco_tune_ripple on vtune_rf_mv at the four corners (vco bench).
+       The reference spur of the closed loop is not measured yet
+       (signoff/pending).
+   * - DR31
+     - The fixed MOS capacitors carried the whole tank peak to VSS, 1.46 V
+       at tt and 1.58 V at ff_cold, on 1.2 V oxide.
+     - serious
+     - See the VCO's section of the datasheet for the repair. No thin
+       oxide carries more than 1.32 V over the VTUNE window.
+     - row vco_oxide on oxide_peak_v at the four corners (vco bench), and
+       at the crossings (doc/crossings.rst)
+   * - DR32
+     - The CI budget does not close: cutting the receive bench to one REF
+       phase saves about 2,500 of 11,167 CPU s, and the plan adds benches.
+     - serious
+     - Each bench's CPU is measured in a clean-clone run and written in the
+       README. The divider counts from an ideal clock. The REF phases
+       cannot be cut, because the locked rows name both phases at every
+       corner (doc/failures.rst, 6.8).
+     - README, section 5, and ci_cpu in signoff/pending
+   * - DR33
+     - A PLL-mode bench started at the locked VTUNE begins out of phase and
+       reads its gain during a re-acquisition.
+     - serious
+     - The PLL-mode bench starts the loop in phase.
+     - Not built yet: the PLL-mode bench comes with the joining
+       (signoff/pending).
+   * - DR34
+     - One varactor band did not cover the passive crossings: 2.503 GHz at
+       VTUNE = VDD at ff, 1.26 V, -20 C, wcs, and 2.412 GHz at VTUNE = 0 at
+       ss, 1.14 V, 85 C, bcs.
+     - serious
+     - A 2-bit cap_cmim bank BAND[1:0] in pf_vco, and a binary band search
+       in pf_pllctl at each PLL wake with VTUNE at its preset.
+     - rows vco_range_low, vco_range_high and vco_band_overlap at the four
+       corners (vco bench) and at the crossings (doc/crossings.rst); the
+       search in the pll_sim bench and in the loop model's lock_time
+   * - DR35
+     - LOCK could not fall without REF, and a time-out counted on REF never
+       fires when REF stops.
+     - serious
+     - PLLPD clears LOCK at once. A REF-loss check clocked by the divider
+       clears LOCK, and the time-out counts divider periods.
+     - pll_sim bench cases: REF stopped high and low while locked, PLLPD
+       raised while locked, no lock, rows pllctl_bench and pllctl_reset
+   * - DR36
+     - DN sampled at a delayed REF edge reads a leading divider as clean.
+       pf_bias feeds the sleeping front end while only the PLL is awake,
+       and the lock logic has no power-on reset.
+     - minor
+     - DN is sampled at a delayed divider edge. PLLPD is held high through
+       the supply ramp. pf_bias's gating comes with the joining.
+     - pll_sim bench, divider leading and lagging. The PLL-only current is
+       not built yet (signoff/pending).

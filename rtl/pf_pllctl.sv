@@ -5,8 +5,8 @@
 `timescale 1ns / 1ns
 
 module pf_pllctl #(
-    parameter int WINDOW          = 50,
-    parameter int PASS_COUNT      = WINDOW - 1,
+    parameter int WINDOW          = 40,
+    parameter int PASS_COUNT      = WINDOW,
     parameter int SETTLE          = 3,
     parameter int LOCK_PERIODS    = 16,
     parameter int TIMEOUT_PERIODS = 400

@@ -27,7 +27,7 @@ module pf_pllctl_tb;
     localparam real SETTLE_STEP   = 2.0;
 
     // Limits
-    localparam real SEARCH_LIMIT  = 5500.0;
+    localparam real SEARCH_LIMIT  = 4500.0;
     localparam real LOCK_LIMIT    = 10000.0;
     localparam real LOSS_LIMIT    = 300.0;
     localparam int  LOCK_PERIODS  = 16;
@@ -646,7 +646,7 @@ module pf_pllctl_tb;
         lock_case(0, 0, -0.015, 0);
         lock_case(1, 1,  0.000, 1);
         lock_case(2, 2,  0.005, 2);
-        lock_case(3, 3, -0.008, 3);
+        lock_case(3, 3, -0.008, 2);
 
         // Channel near the middle between two bands, either may serve
         lock_case(2, 1,  0.020, 2);
