@@ -148,7 +148,7 @@ gain_trim: deps all
 plots: deps all
 	$(PYTHON) tools/plot_datasheet.py
 
-pll_lock: deps all
+pll_lock: deps all build/pf_pllctl.vvp
 	$(PYTHON) tools/pll_lock.py
 
 pll_codes: deps all

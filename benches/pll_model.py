@@ -22,7 +22,8 @@ from potash.measure import MeasureError  # noqa: E402
 # Loop constants
 # ============================================================================
 F_REF          = 20e6
-N_DEFAULT      = 122
+N_BASE         = 120
+CH_DEFAULT     = 2
 LOCK_PHASE_S   = 1e-9
 LOCK_PPM       = 100
 ACQUIRE_S      = 20e-6
@@ -193,7 +194,14 @@ def main():
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
     os.chdir(folder)
-    n = N_DEFAULT
+    text = os.environ.get("SIGNOFF_CH", str(CH_DEFAULT))
+    try:
+        channel = float(text)
+    except ValueError:
+        channel = math.nan
+    if channel not in (0, 1, 2, 3):
+        raise MeasureError(f"channel code {text!r} is not 0 to 3")
+    n = N_BASE + int(channel)
     supply = float(os.environ["SIGNOFF_VDD"])
     f_lock = n * F_REF
 

@@ -482,7 +482,8 @@ let oxide = worse(oxide, 0 - v(xdut.gaten))
 let oxide = worse(oxide, 0 - v(xdut.inp))
 let oxide = worse(oxide, 0 - v(xdut.inn))
 let oxide = worse(oxide, v(xdut.vset) - vsup)
-meas tran oxide_peak_v max oxide from=$&t_first to=$&t_stop
+meas tran oxide_worst max oxide from=$&t_first to=$&t_stop
+let oxide_peak_v = oxide_worst
 
 * ----------------------------------------------------------------------------
 * Figures

@@ -624,3 +624,81 @@ one 50 ns period against the 100 ppm band, so the frequency of the lock
 criterion is now taken over five divider periods, and the deck prints its
 edges with twelve digits. The run's own logs were judged again, and it
 locks 2.86 us after PLLPD falls.
+
+9.18 Slow varactor bias from a plain divider
+--------------------------------------------
+The AC-coupled varactors first took their gate bias from a 240 kohm
+divider, which left a 300 to 400 ns tail after each VTUNE step and after the
+wake, close to the loop's own time constants. A PMOS follower now drives
+VBIAS and the gates return to it through 2.4 kohm, which settles in about
+15 ns.
+
+9.19 Tank swing lost at a band change
+-------------------------------------
+A bank switch that closed started from its mid-supply bias with only about
+0.6 V of gate drive. At ss_cold the tank lost 40 % of its swing and OUTP
+stopped for 5 ns. Each bank node now has a small pull-down, gated with its
+switch.
+
+9.20 Squarer overshoot on thin oxide
+------------------------------------
+The third squarer stage at 2.5/1.25 um drove its output 60 mV past the
+rails, which put 1.323 V on the last stage's gate oxide at ff_cold. The
+second and third stages were shrunk to a fan-out of five, which gives
+1.302 V and saves about 75 uA.
+
+9.21 Kvco low at ff_cold
+------------------------
+The steep part of the varactors' curve sat below VDD/2 at ff_cold, so Kvco
+at 2.44 GHz was 0.35 GHz/V. The varactors' bias point VSET was raised from
+0.33 to 0.36 V, which gives 0.57 GHz/V.
+
+9.22 VCO staircase read against lagging gates
+---------------------------------------------
+The AC-coupled gates follow a VTUNE step in about 15 ns, so a staircase of
+7 ns steps read each point up to 16 MHz toward the previous level, and the
+loop model's staircase, started 1 ns after PD, read 67 MHz low at 0.6 V.
+The vco bench refers each point to the gates' own offset, and the model's
+staircase and band runs start 60 ns after PD and read each point over the
+last 5 to 6 ns of 20 to 22 ns.
+
+9.23 Filter fit with the VCO on its output
+------------------------------------------
+With the VCO's control node on the filter's output, the five-element fit
+missed the AC run by 32 %, because the filter's own R3 and C3 and the VCO's
+series resistor and bypass made a fourth-order network. R3 and C3 were
+taken out, so the VCO's 2 kohm and its control node are the third pole.
+The varactors' channel resistance still shows near 100 MHz, where the fit
+misses by 5 to 13 %, so the fit is made and judged up to 10 MHz, ten times
+the crossover, and the whole-range miss is printed (filter_fit_wide_pct).
+
+9.24 Lock time over 10 us after the search
+------------------------------------------
+With a 50-period count and the pass level one edge below the ideal count,
+the search kept the slowest band within 2 to 4 % below the channel, so the
+loop closed at the flat top of the varactors' curve (Kvco 0.38 GHz/V at tt)
+and locked 12.3 us after PLLPD fell. The pass level is now the ideal
+count, so the kept band starts at or just above the channel, and the count
+window is 40 periods, which ends the search at 4.45 us. The model then
+locks in 9.1 to 9.5 us at the four corners.
+
+9.25 Sampling chains in the clock tree
+--------------------------------------
+The first gate of each delay chain is a clock sink, and with the chain held
+as dont_touch the clock-tree builder could not reconnect it (ODB-0370). A
+tap that fed both a sampler and the next gate also had two sinks. Each
+sampler now has a chain of its own, and the first gates are released for
+the clock tree and held again after it.
+
+9.26 Delay gates without delay in Icarus
+----------------------------------------
+The kit's Verilog models carry no delays, and Icarus rejects the whole cell
+file under -gspecify. Only the delay gates' models are taken from it, and
+each Liberty corner's delays are annotated through SDF (potash/liberty.py).
+An SDF with a 1 ps timescale left the outputs unknown, and 1 ns works.
+
+9.27 Fine threshold long after routing
+--------------------------------------
+Three dlygate4sd3 gates and two clock-tree buffers put the 1 ns sample at
+1.2 ns at the typical corner after routing. The third gate is now a
+dlygate4sd1, which gives 0.95 to 0.99 ns.

@@ -376,6 +376,35 @@ def lock_time(ref_edges, div_edges, n, f_ref, phase_band, ppm_band, window=5):
 
 
 # ============================================================================
+# Reference spur
+# ============================================================================
+
+def reference_spur(time, vtune, kvco, f_ref, periods=20):
+    """Level of each REF sideband, dBc, from the REF-rate ripple on VTUNE over
+    the record's last periods. Narrowband FM by a tone of amplitude A gives
+    sidebands of beta / 2 with beta = Kvco A / f_ref."""
+    from potash import measure
+
+    time = np.asarray(time, dtype=float)
+    vtune = np.asarray(vtune, dtype=float)
+    if time.ndim != 1 or time.shape != vtune.shape or len(time) < 4:
+        raise PllError("reference spur: time and VTUNE are not one record")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vtune))) or np.any(np.diff(time) <= 0):
+        raise PllError("reference spur: the record holds nan or does not move forward in time")
+    if not (math.isfinite(kvco) and kvco > 0):
+        raise PllError(f"reference spur: Kvco {kvco} is not positive")
+    # the locked level is taken off first, because a single DFT bin over a
+    # sampled span leaks some of it
+    tail = time >= time[-1] - periods / f_ref
+    try:
+        amplitude = measure.tone_amplitude(time, vtune - np.mean(vtune[tail]), f_ref, periods)
+    except measure.MeasureError as error:
+        raise PllError(f"reference spur: {error}") from None
+    beta = kvco * amplitude / f_ref
+    return 20 * math.log10(max(beta / 2, 1e-15))
+
+
+# ============================================================================
 # Phase noise, an estimate
 # ============================================================================
 

@@ -318,3 +318,41 @@ def test_acquisition_starts_from_the_search_phase():
     with pytest.raises(pll.PllError):
         pll.acquire(linear_tuning(), flat_pump(), second_order(), N, F_REF, 0.6, 1e-6,
                     cycles=N + 1)
+
+
+# ============================================================================
+# Reference spur
+# ============================================================================
+
+def ripple(amplitude, frequency=F_REF, step=1e-9, span=2e-6):
+    time = np.arange(0, span, step)
+    return time, 0.6 + amplitude * np.sin(2 * math.pi * frequency * time + 0.3)
+
+
+def test_reference_spur_of_a_known_ripple():
+    # 1 mV at 20 MHz with 0.7 GHz/V is beta = 0.035, sidebands at -35.1 dBc
+    time, vtune = ripple(1e-3)
+    assert pll.reference_spur(time, vtune, 0.7e9, F_REF) == pytest.approx(-35.14, abs=0.05)
+    time, vtune = ripple(2e-3)
+    assert pll.reference_spur(time, vtune, 0.7e9, F_REF) == pytest.approx(-35.14 + 6.02, abs=0.05)
+
+
+def test_reference_spur_ignores_other_tones():
+    time, vtune = ripple(1e-3, frequency=40e6)
+    assert pll.reference_spur(time, vtune, 0.7e9, F_REF) < -80
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "backwards", "kvco"])
+def test_reference_spur_fails_on_garbled_records(case):
+    time, vtune = ripple(1e-3)
+    kvco = 0.7e9
+    if case == "short":
+        time, vtune = time[:100], vtune[:100]
+    elif case == "nan":
+        vtune[5] = math.nan
+    elif case == "backwards":
+        time = time[::-1]
+    else:
+        kvco = -1.0
+    with pytest.raises(pll.PllError):
+        pll.reference_spur(time, vtune, kvco, F_REF)

@@ -25,89 +25,83 @@ sys.path.insert(0, ROOT)
 
 from potash import pll  # noqa: E402
 
-LONG_CONFIG = "signoff/long/potash_front.toml"
-CONFIG      = "signoff/potash_front.toml"
+CONFIG      = "signoff/long/potash_front.toml"
 OUT         = "build/pll_lock"
 DOC         = "doc/pll_lock.rst"
-PLOT        = "doc/pll_lock_vctrl.png"
-CORNER      = "tt"
 
-N           = 122
 F_REF       = 20e6
 RELEASE_S   = 20e-9
 PHASE_BAND  = 1e-9
 PPM_BAND    = 100
 TAIL        = 10
+SPUR_PERIODS = 20
 
-RUNS = {
-    "transistors": ["signoff", "sim", LONG_CONFIG, "pll_lock", "--corner", CORNER, "-j", "1",
-                    "--out", f"{OUT}/transistors"],
-    "model": ["signoff", "sim", CONFIG, "pll_model", "--corner", CORNER, "-j", "1",
-              "--out", f"{OUT}/model"],
-}
+# the typical corner at the default code, and the band's hardest crossing at
+# the top channel
+CASES = [("tt", 2), ("ff_wcs_cold_high", 3)]
+
+
+def folder(corner, channel, bench):
+    return f"{OUT}/{bench}_{corner}_ch{channel}"
+
+
+def command(corner, channel, bench):
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
+            "--at", f"ch={channel}", "--out", folder(corner, channel, bench)]
+
+
+RUNS = {(corner, channel, bench): command(corner, channel, bench)
+        for corner, channel in CASES for bench in ("pll_lock", "pll_model")}
 
 
 # ============================================================================
 # Runs
 # ============================================================================
 
-def simulate(name):
-    command = RUNS[name]
+def simulate(run):
     started = time.time()
+    corner, _, bench = run
+    log = folder(*run) + ".log"
     try:
-        simruns.sim(command, f"{OUT}/{name}.log", command[3], CORNER)
+        simruns.sim(RUNS[run], log, bench, corner)
     except Exception as error:
-        with open(f"{OUT}/{name}.log", "w") as stream:
-            stream.write(" ".join(command) + "\n" + f"tools/pll_lock.py: {error!r}\n")
+        with open(log, "w") as stream:
+            stream.write(" ".join(RUNS[run]) + "\n" + f"tools/pll_lock.py: {error!r}\n")
     return time.time() - started
 
 
-def read(name):
+def read(run):
+    corner, _, bench = run
     try:
-        run = simruns.read_log(f"{OUT}/{name}.log", RUNS[name][3], CORNER)
-        figures = simruns.numbers(run["summary"])
+        result = simruns.read_log(folder(*run) + ".log", bench, corner)
+        figures = simruns.numbers(result["summary"])
     except (OSError, ValueError) as error:
-        run, figures = {"failed": f"tools/pll_lock.py: {error!r}"}, {}
-    return {"failed": run["failed"], "figures": figures}
+        result, figures = {"failed": f"tools/pll_lock.py: {error!r}"}, {}
+    return {"failed": result["failed"], "figures": figures}
 
 
-def edges():
-    paths = glob.glob(f"{OUT}/transistors/spec/pll_lock/*/pll_edges.txt")
+def run_file(corner, channel, name):
+    paths = glob.glob(f"{folder(corner, channel, 'pll_lock')}/spec/pll_lock/*/{name}")
     if not paths:
-        raise pll.PllError("the transistor run left no pll_edges.txt")
-    return pll.read_edges(paths[0], RELEASE_S)
+        raise pll.PllError(f"the transistor run at {corner} left no {name}")
+    return paths[0]
 
 
-def print_resolution():
-    """Step of the printed edge times where the run echoed them to six digits
-    (an older form of the deck), or None where it printed twelve."""
-    paths = glob.glob(f"{OUT}/transistors/spec/pll_lock/*/pll_edges.txt")
-    if not paths:
-        return None
-    with open(paths[0]) as stream:
-        last = [line.split() for line in stream if line.startswith("ref_edge")]
-    if not last:
-        return None
-    value = float(last[-1][1])
-    return 10.0 ** (np.floor(np.log10(value)) - 5)
-
-
-def vctrl_record():
-    paths = glob.glob(f"{OUT}/transistors/spec/pll_lock/*/pll_vctrl.txt")
-    if not paths:
-        return None
-    data = np.loadtxt(paths[0], skiprows=1)
+def vctrl_record(corner, channel):
+    data = np.loadtxt(run_file(corner, channel, "pll_vctrl.txt"), skiprows=1)
     return data[:, 0] - RELEASE_S, data[:, 1]
 
 
-def judge():
-    """Lock time, final phase error, and the frequency error from the lock
-    to the last divider edge (the last TAIL periods if unlocked)."""
-    ref, div = edges()
+def judge(corner, channel, kvco):
+    """Lock time, final phase error, the frequency error from the lock to the
+    last divider edge (the last TAIL periods if unlocked), and the reference
+    spur over the record's tail."""
+    n = 120 + channel
+    ref, div = pll.read_edges(run_file(corner, channel, "pll_edges.txt"), RELEASE_S)
     result = {"ref_edges": len(ref), "div_edges": len(div)}
     start = div[-TAIL - 1]
     try:
-        locked_at, phase, _ = pll.lock_time(ref, div, N, F_REF, PHASE_BAND, PPM_BAND)
+        locked_at, phase, _ = pll.lock_time(ref, div, n, F_REF, PHASE_BAND, PPM_BAND)
         result["lock_us"] = locked_at * 1e6
         result["phase_ps"] = phase * 1e12
         start = locked_at
@@ -116,7 +110,10 @@ def judge():
     span = div[div >= start]
     result["periods"] = len(span) - 1
     result["final_ppm"] = ((len(span) - 1) / (F_REF * (span[-1] - span[0])) - 1) * 1e6
-    result["final_khz"] = result["final_ppm"] * N * F_REF * 1e-9
+    result["final_khz"] = result["final_ppm"] * n * F_REF * 1e-9
+    if kvco is not None:
+        record = vctrl_record(corner, channel)
+        result["spur_dbc"] = pll.reference_spur(*record, kvco * 1e9, F_REF, SPUR_PERIODS)
     return result
 
 
@@ -124,103 +121,109 @@ def judge():
 # Document
 # ============================================================================
 
-def plot(record, model_lock_us):
+def plot(records, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    time_us, vctrl = record[0] * 1e6, record[1]
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(time_us, vctrl, linewidth=1, label="transistors")
-    if model_lock_us is not None:
-        axis.axvline(model_lock_us, color="grey", linestyle="--", linewidth=1,
-                     label="model's lock time")
+    for label, (time_s, vctrl) in records.items():
+        axis.plot(time_s * 1e6, vctrl, linewidth=1, label=label)
     axis.set_xlabel("time from PLLPD falling (us)")
-    axis.set_ylabel("VCTRL at the VCO (V)")
+    axis.set_ylabel("VTUNE at the varactors (V)")
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="best", fontsize=8)
     figure.tight_layout()
-    figure.savefig(PLOT)
+    figure.savefig(path)
     plt.close(figure)
 
 
-def write(results, verdict, origin, timing):
-    model = results["model"]
-    model_lock = model["figures"].get("lock_time_us")
-    rows = []
+def rows(corner, channel, results, verdict):
+    lock_run = results[corner, channel, "pll_lock"]
+    model = results[corner, channel, "pll_model"]
+    flags = lock_run["figures"]
+    lines = []
     if "error" in verdict:
-        rows.append(["Transistor run", f"not judged: {verdict['error']}"])
+        lines.append(["Transistor run", f"not judged: {verdict['error']}"])
     else:
         if "lock_us" in verdict:
-            rows.append(["Lock time, transistors", f"{verdict['lock_us']:.3f} us"])
-            rows.append(["Phase error at the last divider edge", f"{verdict['phase_ps']:.1f} ps"])
+            lines.append(["Lock time, transistors", f"{verdict['lock_us']:.3f} us"])
+            lines.append(["Phase error at the last divider edge", f"{verdict['phase_ps']:.1f} ps"])
         else:
-            rows.append(["Lock time, transistors", f"not locked: {verdict['unlocked']}"])
-        rows.append([f"Frequency error over the last {verdict['periods']} divider periods",
-                     f"{verdict['final_ppm']:+.2f} ppm ({verdict['final_khz']:+.1f} kHz)"])
-        rows.append(["REF and divider edges in the record",
-                     f"{verdict['ref_edges']} and {verdict['div_edges']}"])
-    rows.append(["Lock time, model",
-                 f"{model_lock:.3f} us" if model_lock is not None
-                 else f"not available: {model['failed']}"])
-    for name, label in (("v_lock", "Locked VCTRL, model (V)"), ("kvco_ghz_v", "Kvco, model (GHz/V)"),
-                        ("icp_ua", "Icp, model (uA)"), ("crossover_mhz", "Crossover, model (MHz)"),
-                        ("pm_deg", "Phase margin, model (deg)")):
+            lines.append(["Lock time, transistors", f"not locked: {verdict['unlocked']}"])
+        lines.append([f"Frequency error over the last {verdict['periods']} divider periods",
+                      f"{verdict['final_ppm']:+.2f} ppm ({verdict['final_khz']:+.1f} kHz)"])
+        if "spur_dbc" in verdict:
+            lines.append([f"Reference spur, last {SPUR_PERIODS} REF periods, model's Kvco",
+                          f"{verdict['spur_dbc']:.1f} dBc"])
+        lines.append(["REF and divider edges in the record",
+                      f"{verdict['ref_edges']} and {verdict['div_edges']}"])
+    for name, label, unit in (("hold_us", "HOLD falling, the search's end", "us"),
+                              ("band_end", "Band code at the end", ""),
+                              ("lock_flag_us", "LOCK rising (-1: never)", "us"),
+                              ("timeout_seen", "TIMEOUT seen (1) or not (0)", "")):
+        value = flags.get(name)
+        lines.append([label, "not available" if value is None else f"{value:g} {unit}".strip()])
+    for name, label in (("lock_time_us", "Lock time, model (us)"), ("band", "Band, model"),
+                        ("search_us", "Search, model (us)"), ("v_lock", "Locked VTUNE, model (V)"),
+                        ("kvco_ghz_v", "Kvco, model (GHz/V)"), ("icp_ua", "Icp, model (uA)"),
+                        ("crossover_mhz", "Crossover, model (MHz)"),
+                        ("pm_sampled_deg", "Sampled phase margin, model (deg)")):
         value = model["figures"].get(name)
-        rows.append([label, "not available" if value is None else f"{value:g}"])
-    rows.append(["Wall time", f"{timing[0]:.0f} s"])
-    rows.append(["CPU time, both runs", f"{timing[1]:.0f} s"])
+        lines.append([label, f"not available: {model['failed'] or 'not printed'}"
+                      if value is None else f"{value:g}"])
+    for bench, run in (("transistor", lock_run), ("model", model)):
+        if run["failed"]:
+            lines.append([f"signoff on the {bench} run", f"failed: {run['failed']}"])
+    return lines
 
-    table = [".. list-table::", "   :header-rows: 1", "   :widths: 50 50", "",
-             "   * - Quantity", "     - Value"]
-    for label, value in rows:
-        table += [f"   * - {simruns.escape(label)}", f"     - {simruns.escape(value)}"]
 
+def write(results, verdicts, origin, timing, plotted):
     text = [
         ".. ---------------------------------------------------------------------------",
-        ".. pll_lock.rst   Closed-loop PLL acquisition on transistors",
+        ".. pll_lock.rst   Closed-loop PLL search and acquisition on transistors",
         ".. ---------------------------------------------------------------------------",
         ".. Generated by tools/pll_lock.py through make pll_lock. Edit the script,",
         ".. not this file.",
         "",
-        "1. Acquisition from power-down",
-        "==============================",
+        "1. Search and acquisition from power-down",
+        "=========================================",
         "",
-        *simruns.wrap(f"The PLL runs on transistors from PLLPD falling at {CORNER} with CH = 2 (N = {N}), "
-              "its pump fed by pf_bias and its LO outputs loaded with 40 fF each "
-              "(benches/pll_lock.sp). VCTRL starts from the pump's power-down preset. A short "
-              "current pulse across the coil starts the tank, which a noiseless simulation would "
-              "otherwise leave at rest. The loop counts as locked from the first divider edge "
-              f"after which every PFD pulse is narrower than {PHASE_BAND * 1e9:g} ns and every "
-              f"divider period lies within {PPM_BAND} ppm of the REF period, the criterion of "
-              "the model bench."),
+        *simruns.wrap("The PLL runs on transistors from PLLPD falling, its pump fed by pf_bias and its "
+              "LO outputs loaded with 40 fF each, with pf_pllctl co-simulated in Icarus on the "
+              "PLL's gated REF, divider output and PFD (benches/pll_lock.sp). The logic holds the "
+              "pump off and VTUNE at its preset while it searches the band, then closes the loop "
+              "and watches for lock. A short current pulse across the coil starts the tank, which "
+              "a noiseless simulation would otherwise leave at rest. The loop counts as locked "
+              f"from the first divider edge after which every PFD pulse is narrower than "
+              f"{PHASE_BAND * 1e9:g} ns and every divider period lies within {PPM_BAND} ppm of the "
+              "REF period, the criterion of the model bench. The reference spur is read from the "
+              "REF-rate ripple at the varactors over the record's tail with the model's Kvco."),
         "",
         *simruns.wrap(origin + " The commands below were run from the project root."),
         "",
         "::",
         "",
-        *(f"   {' '.join(command)}" for command in RUNS.values()),
+        *(f"   {' '.join(line)}" for line in RUNS.values()),
         "",
         "2. Results",
         "==========",
         "",
-        "The table below gives the transistor run beside the loop model at the same corner.",
-        "",
-        *table,
-        "",
     ]
-    resolution = print_resolution()
-    if resolution:
-        text += [*simruns.wrap(f"The run printed its edge times to six digits, {resolution * 1e12:.0f} ps "
-                       "at the end of the record, so the five-period frequency of the lock "
-                       f"criterion is known within {resolution * F_REF / 5 * 1e6:.0f} ppm there."), ""]
-    if results["transistors"]["failed"]:
-        text += [*simruns.wrap("signoff reported the transistor run as failed: "
-                       f"{results['transistors']['failed']}. The edges and VCTRL above come from "
-                       "the files that the run wrote."), ""]
-    if os.path.exists(PLOT):
-        text += ["The figure below shows VCTRL at the VCO against time.", "",
-                 f".. image:: {os.path.basename(PLOT)}", ""]
+    for number, (corner, channel) in enumerate(CASES, 1):
+        text += [f"2.{number} {corner}, CH = {channel}", "-" * len(f"2.{number} {corner}, CH = {channel}"), "",
+                 f"The table below gives the transistor run at {corner} with CH = {channel} "
+                 f"(N = {120 + channel}) beside the loop model at the same corner and code.", "",
+                 ".. list-table::", "   :header-rows: 1", "   :widths: 50 50", "",
+                 "   * - Quantity", "     - Value"]
+        for label, value in rows(corner, channel, results, verdicts[corner, channel]):
+            text += [f"   * - {simruns.escape(label)}", f"     - {simruns.escape(value)}"]
+        text.append("")
+    text += ["3. Run time", "===========", "",
+             f"All {len(RUNS)} runs took {timing[0]:.0f} s of wall time and {timing[1]:.0f} CPU s.", ""]
+    if plotted:
+        text += ["The figure below shows VTUNE at the varactors against time.", "",
+                 f".. image:: {os.path.basename(plotted)}", ""]
     with open(DOC, "w") as stream:
         stream.write("\n".join(text).replace("\xa0", " "))
 
@@ -241,7 +244,7 @@ def main():
     elif len(sys.argv) == 1:
         os.makedirs(OUT, exist_ok=True)
         started = time.time()
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
             list(pool.map(simulate, RUNS))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         timing = (time.time() - started, usage.ru_utime + usage.ru_stime)
@@ -249,29 +252,34 @@ def main():
     else:
         print(__doc__, file=sys.stderr)
         return 2
-    results = {name: read(name) for name in RUNS}
+    results = {run: read(run) for run in RUNS}
 
-    try:
-        verdict = judge()
-    except (pll.PllError, OSError, ValueError) as error:
-        verdict = {"error": str(error)}
-    record = None
-    try:
-        record = vctrl_record()
-    except (OSError, ValueError):
-        pass
-    if record is not None:
-        plot(record, results["model"]["figures"].get("lock_time_us"))
-    elif os.path.exists(PLOT):
-        os.remove(PLOT)
-    write(results, verdict, origin, timing)
+    verdicts, records = {}, {}
+    for corner, channel in CASES:
+        kvco = results[corner, channel, "pll_model"]["figures"].get("kvco_ghz_v")
+        try:
+            verdicts[corner, channel] = judge(corner, channel, kvco)
+        except (pll.PllError, OSError, ValueError) as error:
+            verdicts[corner, channel] = {"error": str(error)}
+        try:
+            records[f"{corner}, CH = {channel}"] = vctrl_record(corner, channel)
+        except (pll.PllError, OSError, ValueError):
+            pass
+    plotted = "doc/pll_lock_vtune.png"
+    if records:
+        plot(records, plotted)
+    else:
+        plotted = None
+    write(results, verdicts, origin, timing, plotted)
 
-    problems = [f"{name} run failed: {result['failed']}"
-                for name, result in results.items() if result["failed"]]
-    if "error" in verdict:
-        problems.append(verdict["error"])
-    elif "unlocked" in verdict:
-        problems.append(verdict["unlocked"])
+    problems = [f"{' '.join(map(str, run))} failed: {result['failed']}"
+                for run, result in results.items() if result["failed"]]
+    for case, verdict in verdicts.items():
+        for key in ("error", "unlocked"):
+            if key in verdict:
+                problems.append(f"{case[0]}: {verdict[key]}")
+        if results[case + ("pll_lock",)]["figures"].get("lock_flag_us", -1) < 0:
+            problems.append(f"{case[0]}: LOCK never rose")
     for problem in problems:
         print(f"pll_lock: {problem}", file=sys.stderr)
     print(f"pll_lock: table in {DOC}")

@@ -12,8 +12,9 @@ balun. The balun drives a double-balanced switched-transconductor mixer with its
 ground rail, and the IF leaves through NMOS source followers with a power-down clamp. An inverter
 chain squares and gates the LO, a beta-multiplier feeds every bias, and a sequencer clocked by the
 gated reference brings the blocks up and then raises RDY. A charge-pump PLL is to make the LO from
-REF. Its first cut is built on schematics beside the front end, with its own PLLPD pin and its pump
-fed from pf_bias, and locks at tt. It is not joined to the front end yet (the dashed path).
+REF. It is built on schematics beside the front end, with its own PLLPD pin and its pump fed from
+pf_bias. At each PLL wake its control logic searches the VCO's four bands with VTUNE at its preset,
+then closes the loop and raises LOCK. It is not joined to the front end yet (the dashed path).
 
 ```
  RFIN -- Lg --+-- Cdc -- M1 -- M2 --+ primary      secondary +-- gm quad -- IF -- followers -- IFP, IFN
@@ -22,8 +23,9 @@ fed from pf_bias, and locks at tt. It is not joined to the front end yet (the da
  REF -- OR2(PD) -- pf_seq -- bias_en, pre, clamp, RDY               pf_bias -- every block
   |                                                                    |
   +-- OR2(PLLPD) -- PFD -- CP -- pf_lf -- VCTRL -- LC VCO -- squarers -+- - - LOSEL, not built
-                    ^    (IB_CP)                                       |
-                    +------------ six 2/3 cells, N = 120 + CH ---------+
+       |            ^    (IB_CP)    (HOLD)         (BAND)              |
+       |            +------------ six 2/3 cells, N = 120 + CH ---------+
+       +-- pf_pllctl: band search, HOLD, LOCK, TIMEOUT
 ```
 
 The cells are listed below. The four analog leaf cells are drawn, each by one klayout.db script in
@@ -37,12 +39,14 @@ between blocks carry estimated capacitance in pf_analog.
 | pf_bbsf | cells/pf_bbsf.spice, layout/pf_bbsf.py | NMOS followers, sinks, PMOS drain switches and output clamps |
 | pf_bias | cells/pf_bias.spice, layout/pf_bias.py | Beta-multiplier with start-up, power-down switches and output mirrors |
 | pf_coils | cells/pf_coils.spice | Lumped gate coil (10 nH), degeneration coil and balun, outside the drawn blocks |
-| pf_vco | cells/pf_vco.spice | NMOS cross-coupled LC VCO with resistor tail, MOS varactors on VCTRL, fixed MOS and MIM capacitors, AC-coupled squarers |
+| pf_vco | cells/pf_vco.spice | NMOS cross-coupled LC VCO with resistor tail, AC-coupled MOS varactors on a bypassed control node, cap_cmim fixed capacitance and a 2-bit switched cap_cmim bank BAND[1:0], AC-coupled squarers |
 | pf_vco_coil | cells/pf_vco_coil.spice | Lumped 5 nH centre-tapped tank coil, Q 10 at 2.44 GHz |
 | pf_div23, pf_divider | cells/ | TSPC 2/3 cell, and the level that chains six of them for N = 120 + CH[1:0] |
 | pf_pfdcp | cells/pf_pfdcp.spice | PFD with reset delay, current-steering pump with a unity-gain idle buffer, VCTRL preset in power-down |
-| pf_lf | cells/pf_lf.spice | Third-order passive loop filter, rppd and cap_cmim, 12 pF in all |
-| pf_pll | cells/pf_pll.spice | Level: REF gate, PLL leaves and coil, with the PLLPD pin |
+| pf_lf | cells/pf_lf.spice | Passive loop filter, rppd and cap_cmim, 25.4 pF; the VCO's series resistor and control node are its third pole |
+| pf_pll | cells/pf_pll.spice | Level: REF gate, PLL leaves and coil, with the PLLPD, BAND and HOLD pins |
+| pf_pllctl | rtl/pf_pllctl.sv | Band search, lock detector with delay-gate sampling, REF-loss check and time-out, on the PLL's gated REF and the divider |
+| pf_logic | rtl/pf_logic.sv | pf_seq and pf_pllctl as the one block that the stock flow routes |
 | pf_analog, pf_top | cells/ | Levels: the analog blocks, then the reference OR2 and the sequencer |
 | pf_seq | rtl/pf_seq.sv | Wake-up sequencer, co-simulated by ngspice's d_cosim and synthesised to sg13g2 cells |
 
@@ -62,7 +66,7 @@ documents are listed below.
 | doc/crossings.rst | Block benches at the crossing corners (`make crossings`) |
 | doc/twotone.rst | Two-tone IIP3 of the chain and of each stage on transistors at tt and ss_hot, beside the model's (`make twotone`) |
 | doc/gain_trim.rst | Conversion gain of each gain-trim code at tt (`make gain_trim`) |
-| doc/pll_lock.rst | The PLL on transistors locking from PLLPD falling at tt, beside the loop model (`make pll_lock`) |
+| doc/pll_lock.rst | The PLL on transistors from PLLPD falling, beside the loop model (`make pll_lock`) |
 | doc/pll_codes.rst | The divider chain at every channel code at tt (`make pll_codes`) |
 
 ## 3. Use
@@ -79,7 +83,7 @@ Netgen, the IHP SG13G2 kit in $PDK_ROOT and `signoff`.
 | `make twotone` | The two-tone transistor runs of the chain and of each stage at tt and ss_hot, beside the model's, into doc/twotone.rst |
 | `make gain_trim` | The conversion gain of each gain-trim code at tt, into doc/gain_trim.rst |
 | `make plots` | The model's curves for the datasheet, from a model run at tt |
-| `make pll_lock` | The PLL on transistors from PLLPD falling at tt, beside the loop model, into doc/pll_lock.rst |
+| `make pll_lock` | The PLL on transistors with pf_pllctl co-simulated, from PLLPD falling through the band search to LOCK, at tt and at ff, 1.26 V, -20 C with wcs passives, beside the loop model, into doc/pll_lock.rst |
 | `make pll_codes` | The divider chain at each code of CH[1:0] at tt, into doc/pll_codes.rst |
 
 `.ci/run` installs the system packages and calls `make test`. The last six commands are not part
