@@ -25,6 +25,10 @@ IF_HZ          = RF_HZ - LO_HZ
 MIXER_F1_HZ    = LO_HZ + 80e6
 MIXER_F2_HZ    = LO_HZ + 120e6
 MIXER_SPAN_S   = 25e-9
+LNA_F1_HZ      = 2.44e9
+LNA_F2_HZ      = 2.46e9
+LNA_SPAN_S     = 50e-9
+LNA_TONE_V     = 20e-3      # EMF of each tone, -30 dBm available
 CHAIN_SPAN_S   = 100e-9
 PORT_PEAK_V    = 1e-3       # -50 dBm available into 50 ohm
 SYNC_MAX_S     = 100e-9     # PD falling to bias_en, latest REF phase
@@ -32,7 +36,7 @@ ENABLE_AT_S    = 10e-9
 CURRENT_BAND   = 0.03
 CM_BAND_V      = 0.020
 
-DECKS = ["model_blocks", "model_mixer", "model_wake", "model_chain"]
+DECKS = ["model_blocks", "model_lna", "model_mixer", "model_wake", "model_chain"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -112,22 +116,42 @@ def lna_stage():
     def at(columns, name, frequency):
         return model.at_frequency(columns[name], columns["time"], frequency)
 
-    # M1's drain current against its gate voltage, referred to the port
-    # through the gate-source voltage gain of the match
-    dc = measure.read_wrdata("model_lna_dc.txt", ["i_lna"])
-    first, third = model.odd_terms(dc["time"], dc["i_lna"])
-    iip3_gate = model.iip3_from_terms(first, third)
-
     gain = model.lna_voltage_gain(network, RF_HZ)
+    iip3, margin = lna_two_tone()
     return {
         "stage": model.Stage("lna", gain,
-                             model.noise_factor(at(noise, "lna_in_noise", RF_HZ)),
-                             iip3_gate / at(drive, "vgs_gain", RF_HZ)),
+                             model.noise_factor(at(noise, "lna_in_noise", RF_HZ)), iip3),
+        "static_iip3": lna_static_iip3(at(drive, "vgs_gain", RF_HZ)),
+        "im5_margin_db": margin,
         "image_factor": (model.noise_factor(at(noise, "lna_in_noise", IMAGE_HZ))
                          * (model.lna_voltage_gain(network, IMAGE_HZ) / gain) ** 2),
         "s11_db": 20 * math.log10(abs(model.at_frequency(network.s[:, 0, 0], network.f, RF_HZ))),
         "network": network,
     }
+
+
+def lna_two_tone():
+    """Input IIP3 as a tone's EMF, the lower of the two sides at the gates,
+    and the margin of the products over the fifth order."""
+    f1, f2 = LNA_F1_HZ, LNA_F2_HZ
+    record = measure.read_wrdata("model_lna.txt", ["gates"])
+    time, gates = twotone.last_span(record["time"], record["gates"], LNA_SPAN_S)
+    margin = twotone.fifth_order_margin(time, gates, f1, f2)
+    if margin < twotone.FIFTH_ORDER_DB:
+        raise MeasureError(f"the LNA's products stand only {margin:.1f} dB over the fifth order")
+
+    tone1, tone2, low, high = bins(record, "gates", [f1, f2, 2 * f1 - f2, 2 * f2 - f1], LNA_SPAN_S)
+    sides = [model.two_tone_iip3(LNA_TONE_V, LNA_TONE_V, tone1, low),
+             model.two_tone_iip3(LNA_TONE_V, LNA_TONE_V, tone2, high)]
+    return min(sides), margin
+
+
+def lna_static_iip3(vgs_gain):
+    """M1's drain current against its gate voltage, referred to the port
+    through the gate-source voltage gain of the match, for comparison only."""
+    dc = measure.read_wrdata("model_lna_dc.txt", ["i_lna"])
+    first, third = model.odd_terms(dc["time"], dc["i_lna"])
+    return model.iip3_from_terms(first, third) / vgs_gain
 
 
 def mixer_stage(blocks, mixer, bb_gain):
@@ -252,6 +276,8 @@ def evaluate(blocks):
         "lna_gain_db":      20 * math.log10(lna["stage"].gain),
         "lna_nf_db":        lna["stage"].noise_figure_db,
         "lna_iip3_dbm":     model.available_dbm(lna["stage"].iip3),
+        "lna_static_iip3_dbm": model.available_dbm(lna["static_iip3"]),
+        "lna_im5_margin_db": lna["im5_margin_db"],
         "lna_s11_db":       lna["s11_db"],
         "mixer_cg_db":      20 * math.log10(mixing.gain),
         "mixer_nf_db":      mixing.noise_figure_db,

@@ -224,10 +224,9 @@ where DR25 appears again for the PLL's share of the CPU time.
        mixer, whose products stand 3 dB above its static transfer and
        10 dB above its single-tone compression. The model now takes the
        mixer's third-order term from a short two-tone run of the running
-       mixer (doc/failures.rst, section 7.5). The LNA keeps M1's static
-       term, 3.7 to 6.1 dB optimistic against the LNA alone, where the
-       LNA sets 6 to 12 % of the cascade. That stays open in
-       signoff/pending.
+       mixer (doc/failures.rst, section 7.5). The LNA's term comes from a
+       short two-tone run of the chain with the LO parked, because the
+       static M1 term left out the degeneration at RF (section 7.6).
      - ``make twotone`` at tt and ss_hot (doc/twotone.rst), the model
        within 1 dB of the transistors at both
    * - DR20

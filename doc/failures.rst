@@ -460,10 +460,29 @@ against the transistors' -15.89 dBm. The high side, whose product lies at
 160 MHz far down the IF node's roll-off, reads 446 mV and is printed for
 comparison only. In ``make twotone`` on ebb679f the model's cascade is
 within 0.06 dB of the transistors at tt and 0.42 dB at ss_hot
-(doc/twotone.rst). The LNA keeps M1's static term. Against the LNA alone it
-is 3.7 dB optimistic at tt and 6.1 dB at ss_hot, where the LNA sets 6 % and
-12 % of the cascade, and its cause was not located. It stands in
-signoff/pending.
+(doc/twotone.rst). The LNA's term is the subject of 7.6.
+
+7.6 LNA term against the LNA alone
+----------------------------------
+The model's LNA IIP3 from M1's static odd-order terms read 3.7 dB above the
+LNA alone at tt and 6.1 dB at ss_hot. Most of that gap was in the
+transistor figure. At -45 dBm a tone the chain run's products at the gates
+lay in the floor that gear integration at 10 ps leaves on the resonant
+match and tank, and at -30 dBm gear at 10 ps read 4.0 dBm with the LO
+parked against 5.66 dBm at 2.5 ps, where 2.5 ps and 1.25 ps agree within
+0.01 dB. The static term itself is pessimistic, because the source coil
+feeds M1's drain-current products back to the gate at RF. With the LO
+running, the mixer's own products reach the gates through its switched
+sources and lower the RFIN-to-gates figure by about 1.5 dB, and those are
+counted with the mixer. The model bench now takes the LNA's term from a
+short two-tone run of the chain with the LO parked (benches/model_lna.sp,
+trapezoidal at 10 ps, which matches gear at 2.5 ps there), refused when its
+products stand less than 10 dB over the fifth-order ones. ``make twotone``
+checks it against a gear 2.5 ps run of the LNA (benches/twotone_lna.sp):
+the parked LNA agrees within 0.5 dB at tt and ss_hot, and with the LO
+running the model reads 0.95 and 1.14 dB high (signoff/pending). With the
+LO running, trapezoidal integration at 10 ps rings and gear at 10 ps reads
+-3.7 dBm, so only gear at 2.5 ps or finer is clean there.
 
 8. Layout
 =========

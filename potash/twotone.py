@@ -13,6 +13,7 @@ from potash.measure import MeasureError
 UNIFORM_TOLERANCE = 1e-3    # of one step
 PERIOD_TOLERANCE  = 1e-4    # of one cycle
 TONE_FLOOR        = 1e-9    # of the record's RMS
+FIFTH_ORDER_DB    = 10      # least margin of the products over the fifth order
 
 
 # ============================================================================
@@ -182,6 +183,29 @@ def intercept(input1_dbm, input2_dbm, fundamental1, fundamental2, product_low, p
         low_dbm=(input1_dbm + input2_dbm + f1_db - low_db) / 2,
         high_dbm=(input1_dbm + input2_dbm + f2_db - high_db) / 2,
     )
+
+
+def fifth_order_margin(time, value, f1, f2):
+    """Lower margin in dB of the products 2f1 - f2 and 2f2 - f1 over the
+    fifth-order products 3f1 - 2f2 and 3f2 - 2f1 beside them.
+
+    Well under the intercept a stage's fifth-order products lie far below its
+    third-order ones. Where the run's own error sets the products, the bins
+    around the tones read alike and the margin closes.
+    """
+    if not (0 < f1 and 0 < f2 and f1 != f2):
+        raise MeasureError(f"tones at {f1:g} and {f2:g} Hz are not two positive frequencies")
+    if min(3 * f1 - 2 * f2, 3 * f2 - 2 * f1) <= 0:
+        raise MeasureError("a fifth-order product falls at or below DC")
+    time, value, _ = check_record(time, value)
+    third_low, fifth_low, third_high, fifth_high = (
+        abs(bin_amplitude(time, value, frequency))
+        for frequency in (2 * f1 - f2, 3 * f1 - 2 * f2, 2 * f2 - f1, 3 * f2 - 2 * f1))
+    if min(third_low, third_high) <= TONE_FLOOR * float(np.std(value)):
+        raise MeasureError("no third-order product to compare")
+    margins = [math.inf if fifth == 0 else level_db(third) - level_db(fifth)
+               for third, fifth in ((third_low, fifth_low), (third_high, fifth_high))]
+    return min(margins)
 
 
 def two_tone(time, value, f1, f2, input1_dbm, input2_dbm=None, f_lo=None):

@@ -232,3 +232,72 @@ def test_time_constant_refuses_record_that_has_not_decayed():
         model.time_constant(time, value, 0.0)
     with pytest.raises(MeasureError):
         model.time_constant(time, np.ones_like(time), 1.0)
+
+
+# ============================================================================
+# LNA two-tone reading of the model bench
+# ============================================================================
+
+def model_bench():
+    import importlib.util
+    import os
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "model.py")
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_lna_record(folder, bench, gain, a3, low_product=None, high_product=None, fifth=0.0):
+    """Gates of a stage y = gain x + a3 x^3 driven by the run's two tones, or
+    tones of gain times the EMF with products set in volts on each side."""
+    f1, f2, emf = bench.LNA_F1_HZ, bench.LNA_F2_HZ, bench.LNA_TONE_V
+    t = np.arange(0, 70e-9, 10e-12)
+    x = emf * (np.cos(2 * math.pi * f1 * t) + np.cos(2 * math.pi * f2 * t))
+    if low_product is None:
+        gates = gain * x + a3 * x ** 3
+    else:
+        gates = (gain * x + low_product * np.cos(2 * math.pi * (2 * f1 - f2) * t)
+                 + high_product * np.cos(2 * math.pi * (2 * f2 - f1) * t))
+    gates = gates + fifth * (np.cos(2 * math.pi * (3 * f1 - 2 * f2) * t)
+                             + np.cos(2 * math.pi * (3 * f2 - 2 * f1) * t))
+    rows = "\n".join(f"{time:.12e} {value:.12e}" for time, value in zip(t, gates))
+    (folder / "model_lna.txt").write_text("time gates\n" + rows + "\n")
+
+
+def test_lna_two_tone_of_known_cubic(tmp_path, monkeypatch):
+    bench = model_bench()
+    monkeypatch.chdir(tmp_path)
+    write_lna_record(tmp_path, bench, 4.0, -2.0)
+    iip3, margin = bench.lna_two_tone()
+    assert iip3 == pytest.approx(math.sqrt(4 / 3 * 4.0 / 2.0), rel=2e-3)
+    assert margin > 100
+    write_lna_record(tmp_path, bench, 4.0, -4.0)
+    stronger, _ = bench.lna_two_tone()
+    assert db(iip3 ** 2 / stronger ** 2) == pytest.approx(3.01, abs=0.02)
+
+
+@pytest.mark.parametrize("low, high", [(1e-6, 4e-6), (4e-6, 1e-6)])
+def test_lna_two_tone_takes_the_worse_side(tmp_path, monkeypatch, low, high):
+    bench = model_bench()
+    monkeypatch.chdir(tmp_path)
+    write_lna_record(tmp_path, bench, 4.0, 0.0, low, high)
+    iip3, _ = bench.lna_two_tone()
+    # A^2 = A1 A2 Y1 / Y3 with the larger product of 4 uV
+    emf = bench.LNA_TONE_V
+    assert iip3 == pytest.approx(math.sqrt(emf * emf * 4.0 * emf / 4e-6), rel=1e-3)
+
+
+def test_lna_two_tone_refuses_missing_or_buried_products(tmp_path, monkeypatch):
+    bench = model_bench()
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(MeasureError):
+        bench.lna_two_tone()
+    (tmp_path / "model_lna.txt").write_text("time gates\n0 0\n1e-11 nan\n")
+    with pytest.raises(MeasureError):
+        bench.lna_two_tone()
+
+    # fifth-order products 3 dB under the third-order ones
+    write_lna_record(tmp_path, bench, 4.0, 0.0, 1e-6, 1e-6, fifth=0.7e-6)
+    with pytest.raises(MeasureError, match="fifth order"):
+        bench.lna_two_tone()

@@ -140,6 +140,57 @@ def test_worst_side_high():
 
 
 # ============================================================================
+# Products against the fifth order
+# ============================================================================
+
+G1, G2 = 20e6, 25e6     # products at 15 and 30 MHz, fifth order at 10 and 35 MHz
+
+
+def spectrum(low3_dbc, high3_dbc, low5_dbc, high5_dbc):
+    """Synthetic record with each product set below the tones."""
+    t = grid()
+    parts = [(0, G1), (0, G2), (low3_dbc, 15e6), (high3_dbc, 30e6), (low5_dbc, 10e6), (high5_dbc, 35e6)]
+    return t, sum(1e-2 * 10 ** (dbc / 20) * np.cos(2 * math.pi * f * t + 0.3) for dbc, f in parts)
+
+
+def test_fifth_order_margin_known():
+    t, v = spectrum(-40, -30, -60, -45)
+    assert twotone.fifth_order_margin(t, v, G1, G2) == pytest.approx(15.0, abs=1e-6)
+
+
+def test_fifth_order_margin_both_orders():
+    t, v = spectrum(-30, -40, -45, -60)
+    assert twotone.fifth_order_margin(t, v, G1, G2) == pytest.approx(15.0, abs=1e-6)
+    t, v = spectrum(-40, -30, -48, -70)
+    assert twotone.fifth_order_margin(t, v, G1, G2) == pytest.approx(8.0, abs=1e-6)
+
+
+def test_fifth_order_margin_of_pure_cubic():
+    t = grid()
+    x = 0.03 * np.cos(2 * math.pi * G1 * t) + 0.03 * np.cos(2 * math.pi * G2 * t)
+    assert twotone.fifth_order_margin(t, x - x ** 3, G1, G2) > 100
+
+
+def test_fifth_order_margin_of_floor():
+    # every bin near the tones at the same level, as a run's own error leaves it
+    t, v = spectrum(-70, -70, -70, -70)
+    assert twotone.fifth_order_margin(t, v, G1, G2) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_fifth_order_margin_refuses_garbled():
+    t, v = spectrum(-40, -30, -60, -45)
+    with pytest.raises(measure.MeasureError, match="no third-order"):
+        twotone.fifth_order_margin(t, np.cos(2 * math.pi * G1 * t) + np.cos(2 * math.pi * G2 * t), G1, G2)
+    with pytest.raises(measure.MeasureError, match="DC"):
+        twotone.fifth_order_margin(t, v, F1, F2)
+    with pytest.raises(measure.MeasureError):
+        twotone.fifth_order_margin(t, v, G1, G1)
+    v[7] = math.nan
+    with pytest.raises(measure.MeasureError):
+        twotone.fifth_order_margin(t, v, G1, G2)
+
+
+# ============================================================================
 # Missing or garbled inputs
 # ============================================================================
 
@@ -312,3 +363,59 @@ def test_read_numbers_wants_exactly_the_count(tmp_path):
         twotone.read_numbers(path, 3)
     with pytest.raises(measure.MeasureError):
         twotone.read_numbers(tmp_path / "missing.txt", 3)
+
+
+# ============================================================================
+# LNA bench post
+# ============================================================================
+
+def lna_gates(a3, emf, extra=None):
+    """Gates with a gain of 4 and a cubic term, referred to the tone EMF."""
+    t = np.arange(0, 250e-9, 10e-12)
+    x = 4.0 * emf * (np.cos(2 * math.pi * RF1 * t) + np.cos(2 * math.pi * RF2 * t))
+    gates = x + a3 * x**3
+    if extra is not None:
+        gates = gates + extra(t)
+    return {"time": t, "vgates": gates}
+
+
+def test_lna_bench_post_known_cubic():
+    post = load_post("twotone_lna_post")
+    emf = 20e-3
+    result = post.figures(lna_gates(-0.05, emf), emf, RF1, RF2)
+    expected = twotone.available_dbm(math.sqrt(4 / 3 * 1 / 0.05) / 4.0, OHMS)
+    assert result["lna_iip3_dbm"] == pytest.approx(expected, abs=0.01)
+    assert result["lna_gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.02)
+    assert result["tone_dbm"] == pytest.approx(-30.0, abs=1e-6)
+    assert result["im5_margin_db"] > 100
+
+
+def test_lna_bench_post_catches_factor_of_two():
+    post = load_post("twotone_lna_post")
+    weak = post.figures(lna_gates(-0.05, 20e-3), 20e-3, RF1, RF2)["lna_iip3_dbm"]
+    strong = post.figures(lna_gates(-0.1, 20e-3), 20e-3, RF1, RF2)["lna_iip3_dbm"]
+    assert weak - strong == pytest.approx(3.01, abs=0.01)
+
+
+def test_lna_bench_post_refuses_products_in_the_floor():
+    post = load_post("twotone_lna_post")
+    emf = 20e-3
+
+    def floor(t):
+        # fifth-order bins half as large as the products
+        third = 3 / 4 * 0.05 * (4.0 * emf) ** 3
+        return third / 2 * (np.cos(2 * math.pi * (3 * RF1 - 2 * RF2) * t)
+                            + np.cos(2 * math.pi * (3 * RF2 - 2 * RF1) * t))
+
+    with pytest.raises(measure.MeasureError, match="fifth order"):
+        post.figures(lna_gates(-0.05, emf, floor), emf, RF1, RF2)
+
+
+def test_lna_bench_post_fails_without_record(tmp_path, monkeypatch):
+    post = load_post("twotone_lna_post")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 1
+    (tmp_path / "twotone_tones.txt").write_text(f"0.02 {RF1} {RF2} {RF_LO}\n")
+    assert post.main() == 1
+    (tmp_path / "twotone_lna.txt").write_text("time vgates\n0 1\n1e-11 x\n")
+    assert post.main() == 1

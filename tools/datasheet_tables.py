@@ -47,7 +47,7 @@ SOURCE = {
 STAGE_FIGURES = [
     ("lna_gain_db",   "LNA voltage gain, port EMF to mixer gates", "dB"),
     ("lna_nf_db",     "LNA noise figure", "dB"),
-    ("lna_iip3_dbm",  "LNA IIP3, from M1's static odd-order terms", "dBm"),
+    ("lna_iip3_dbm",  "LNA IIP3, from a two-tone run with the LO parked", "dBm"),
     ("lna_s11_db",    "S11 at 2.45 GHz", "dB"),
     ("mixer_cg_db",   "Mixer conversion gain, gates to IF nodes", "dB"),
     ("mixer_nf_db",   "Mixer and followers, noise figure at the gates", "dB"),
