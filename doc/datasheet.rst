@@ -99,7 +99,7 @@ their extractions.
 
 .. generated: specification
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
 
 ================  ========================  ================  ==========  =======================  ==============================
 Row               Limit                     tt                Worst       Worst at                 Source
@@ -118,12 +118,12 @@ lna_stability     at least 1                1.024             1.023       ss_hot
 bias_startup      at least 0.97             1                 1           ss_hot                   transistors, pf_bias extracted
 bb_offset_sigma   none (stretch)                              3.733 mV    tt, sigma of 30 samples  transistors, blocks extracted
 model_agreement   at most 1 dB              0.2123 dB         0.2931 dB   ss_hot                   model, blocks extracted
-iip3              at least -20 dBm          -15.98 dBm        -16.62 dBm  ff_cold                  model, blocks extracted
+iip3              at least -20 dBm          -15.9 dBm         -16.55 dBm  ff_cold                  model, blocks extracted
 cascade_nf        at most 7 dB (stretch)    7.29 dB           8.72 dB     ss_hot                   model, blocks extracted
 seq_bench         at most 0                 0                 0           tt                       RTL in Icarus
 seq_reset         at most 0                 0                 0           tt                       RTL in Icarus
-seq_setup_slack   at least 0 ns             9.323 ns          9.323 ns    tt                       stock OpenROAD flow
-seq_hold_slack    at least 0 ns             0.1269 ns         0.1269 ns   tt                       stock OpenROAD flow
+seq_setup_slack   at least 0 ns             8.798 ns          8.798 ns    tt                       stock OpenROAD flow
+seq_hold_slack    at least 0 ns             0.0966 ns         0.0966 ns   tt                       stock OpenROAD flow
 seq_route         at most 0                 0                 0           tt                       stock OpenROAD flow
 ================  ========================  ================  ==========  =======================  ==============================
 
@@ -140,7 +140,7 @@ and pf_bias.toml) on that block alone.
 
 .. generated: own
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
 
 =======================  ===================================  ================  ============  ========================  ==================================================
 Row                      Limit                                tt                Worst         Worst at                  Source
@@ -165,18 +165,24 @@ bias_startup_mismatch    at least 0.97                                          
 wake_lna_current         at most 500 ns                       78.32 / 124.2 ns  161.2 ns      ss_cold pd_to_ref_ns=48   transistors, blocks extracted
 powerup_state            at most 0                            0                 0             tt                        transistors, blocks extracted
 powerup_current          at most 5 uA                         0.02784 uA        0.04622 uA    ff_cold                   transistors, blocks extracted
-vco_range_low            at least 0.25 V                      0.7187 V          0.6497 V      ss_cold                   transistors, PLL schematics
-vco_range_high           at least 0.25 V                      0.3659 V          0.3503 V      ff_cold                   transistors, PLL schematics
-vco_gain                 at least 0.4 GHz/V, at most 1 GHz/V  0.5334 GHz/V      0.4933 GHz/V  ff_cold                   transistors, PLL schematics
-vco_current              at most 1.5 mA                       1.411 mA          1.411 mA      tt                        transistors, PLL schematics
+vco_range_low            at least 0.25 V                      0.5555 V          0.5555 V      tt                        transistors, PLL schematics
+vco_range_high           at least 0.25 V                      0.5827 V          0.5216 V      ss_hot                    transistors, PLL schematics
+vco_band_overlap         at least 0.333                       0.7344            0.7019        ss_hot                    transistors, PLL schematics
+vco_fastest              at most 2.75 GHz                     2.574 GHz         2.64 GHz      ff_cold                   transistors, PLL schematics
+vco_gain                 at least 0.4 GHz/V, at most 1 GHz/V  0.6317 GHz/V      0.5702 GHz/V  ff_cold                   transistors, PLL schematics
+vco_tune_ripple          at most 100 mV                       42.99 mV          68.71 mV      ff_cold                   transistors, PLL schematics
+vco_oxide                at most 1.32 V                       1.242 V           1.302 V       ff_cold                   transistors, PLL schematics
+vco_current              at most 1.5 mA                       1.363 mA          1.363 mA      tt                        transistors, PLL schematics
 divider_count            at least 0, at most 0                0                 0             tt                        transistors, PLL schematics
-divider_current          at most 0.8 mA                       0.3998 mA         0.3998 mA     tt                        transistors, PLL schematics
+divider_current          at most 0.8 mA                       0.4382 mA         0.4382 mA     tt                        transistors, PLL schematics
 pump_match               at most 5 %                          1.562 %           1.802 %       ff_cold                   transistors, pf_pfdcp schematic, pf_bias extracted
 pump_current             at least 10 uA, at most 40 uA        21.08 uA          14.29 uA      ss_cold                   transistors, pf_pfdcp schematic, pf_bias extracted
 pump_buffer_margin       at least 45 deg                      70.4 deg          66.47 deg     ff_cold                   transistors, pf_pfdcp schematic, pf_bias extracted
-loop_phase_margin        at least 45 deg                      57.04 deg         53.96 deg     ss_hot                    model from PLL block runs
-lock_time                at most 10 us                        2.575 us          2.725 us      ss_cold                   model from PLL block runs
-filter_capacitance       at most 40 pF                        11.86 pF          13.04 pF      ss_hot                    model from PLL block runs
+loop_phase_margin        at least 45 deg                      54.76 deg         52.76 deg     ff_cold                   model from PLL block runs
+lock_time                at most 10 us                        9.075 us          9.475 us      ss_hot                    model from PLL block runs
+filter_capacitance       at most 40 pF                        26.37 pF          28.93 pF      ss_hot                    model from PLL block runs
+pllctl_bench             at most 0                            0                 0             tt                        pll_sim
+pllctl_reset             at most 0                            0                 0             tt                        pll_sim
 core_conversion_gain     at least 18 dB                       23.4 dB           20.24 dB      ss_cold                   transistors, pf_core extracted
 lobuf_current            at most 1.6 mA                       1.081 mA          1.166 mA      ff_cold                   transistors, pf_lobuf extracted
 follower_gain            at least -4 dB                       -3.062 dB         -3.35 dB      ss_hot                    transistors, pf_bbsf extracted
@@ -221,8 +227,9 @@ corner that signoff gives:
 
 * the LNA as a two-port from RFIN to the mixer gates (S-parameters read into
   scikit-rf, with the mixer inside), its noise from .noise, and its IIP3 from
-  the odd-order terms of M1's drain current, referred to the port through the
-  gate-source voltage gain of the match,
+  a 70 ns two-tone run of the chain at 2.44 and 2.46 GHz with the LO parked,
+  read at the gates, because the static odd-order terms of M1 leave out the
+  degeneration's feedback at RF (doc/failures.rst, section 7.6),
 * the mixer's conversion gain and IIP3 from a 45 ns run of the running mixer
   alone, driven by two tone currents at 2.52 and 2.56 GHz into the LNA's
   drain node, so that the gates see the tank and the balun as their source.
@@ -250,14 +257,14 @@ The stage figures at tt are listed below.
 
 .. generated: model
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
 
 ========================================================  ============
 Figure (tt)                                               Value
 ========================================================  ============
 LNA voltage gain, port EMF to mixer gates                 13.71 dB
 LNA noise figure                                          2.358 dB
-LNA IIP3, from M1's static odd-order terms                -0.03362 dBm
+LNA IIP3, from a two-tone run with the LO parked          5.539 dBm
 S11 at 2.45 GHz                                           -24.55 dB
 Mixer conversion gain, gates to IF nodes                  3.771 dB
 Mixer and followers, noise figure at the gates            16.5 dB
@@ -268,7 +275,7 @@ Follower IIP3, differential peak                          5549 mV
 Follower 1 dB compression, differential peak              1830 mV
 Conversion gain, model                                    20.48 dB
 Conversion gain, chain on transistors                     20.26 dB
-Cascade IIP3                                              -15.98 dBm
+Cascade IIP3                                              -15.9 dBm
 Cascade noise figure, double side band                    5.538 dB
 Cascade noise figure, image folded in                     7.29 dB
 Output offset, nominal devices                            -2.93e-10 mV
@@ -366,26 +373,39 @@ figures are rows seq_setup_slack, seq_hold_slack and seq_route above.
 8. Crossings and mismatch
 =========================
 
-Each block's shortest bench was run once at ten crossings that the CI
-corners leave out, all at 1.14 V (doc/crossings.rst, ``make crossings`` on
-commit ebb679f with the four blocks extracted). Every row that signoff judged
-there was met, except lna_current, which holds the power budget at tt alone:
-at the crossings the LNA follows the constant-gm reference from 1.92 mA
-(ss, wcs, -20 C) to 4.38 mA (ff, bcs, 85 C). The closest figures are listed
-below.
+Each block's shortest bench was run once at eleven crossings that the CI
+corners leave out, ten at 1.14 V and one at ff, 1.26 V, -20 C with wcs
+passives (doc/crossings.rst, ``make crossings`` on commit 4ac41ae with
+uncommitted changes, with the four front-end blocks extracted and the PLL's
+leaves as schematics). Every row that signoff judged there was met, except
+lna_current, which holds the power budget at tt alone: at the crossings the
+LNA follows the constant-gm reference from 1.92 mA (ss, wcs, -20 C) to
+4.38 mA (ff, bcs, 85 C). The closest figures are listed below.
 
-=================  ===============  =====================  ==================
-Row                Limit            Closest at a crossing  Where
-=================  ===============  =====================  ==================
-headroom_if        at least 0.85 V  0.879 V                ff, bcs, 85 C
-headroom_switch    at most 50 mV    29.1 mV                ff, bcs, 85 C
-headroom_lna       at least 0.40 V  0.508 V                ss, bcs, -20 C
-headroom_baseband  at least 0.25 V  0.399 V                ss, bcs, 85 C
-s11                at most -7 dB    -14.3 dB               ff, wcs, -20 C
-lna_nf             at most 3.5 dB   2.80 dB                ss, wcs, 85 C
-bias_settle        at most 100 ns   32.0 ns                ss, typ, -20 C
-bias_kick_off      at most 1 %      0.53 %                 ff, wcs, -20 C
-=================  ===============  =====================  ==================
+==================  =================  =====================  ====================
+Row                 Limit              Closest at a crossing  Where
+==================  =================  =====================  ====================
+headroom_if         at least 0.85 V    0.879 V                ff, bcs, 85 C
+headroom_switch     at most 50 mV      29.1 mV                ff, bcs, 85 C
+headroom_lna        at least 0.40 V    0.508 V                ss, bcs, -20 C
+headroom_baseband   at least 0.25 V    0.399 V                ss, bcs, 85 C
+s11                 at most -7 dB      -14.3 dB               ff, wcs, -20 C
+lna_nf              at most 3.5 dB     2.80 dB                ss, wcs, 85 C
+bias_settle         at most 100 ns     35.4 ns                ss, wcs, 85 C
+bias_kick_off       at most 1 %        0.53 %                 ff, wcs, -20 C
+vco_range_low       at least 0.25 V    0.482 V                ss, bcs, -20 C
+vco_range_high      at least 0.25 V    0.445 V                ff, wcs, 85 C
+vco_band_overlap    at least 0.333     0.702                  ss, wcs, 85 C
+vco_fastest         at most 2.75 GHz   2.677 GHz              ss, bcs, 85 C
+vco_gain            0.4 to 1 GHz/V     0.419 GHz/V            ss, typ, -20 C
+vco_tune_ripple     at most 100 mV     56.7 mV                ff, bcs, -20 C
+vco_oxide           at most 1.32 V     1.300 V                ff, wcs, -20 C, 1.26 V
+pump_match          at most 5 %        2.04 %                 ss, bcs, 85 C
+pump_current        10 to 40 uA        14.3 uA                ss, wcs, -20 C
+pump_buffer_margin  at least 45 deg    67.3 deg               ff, bcs, -20 C
+==================  =================  =====================  ====================
+
+The divider counted exactly N from its 2.85 GHz clock at every crossing.
 
 Mismatch is run with 30 fixed-seed samples at tt. The bias start-up holds in
 every sample (row bias_startup_mismatch), and the baseband offset sigma before
@@ -418,7 +438,7 @@ wiring between them.
 
 .. generated: drawn
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
 
 ===================  ==========  ==================
 Block                Area        Wiring capacitance
@@ -440,28 +460,46 @@ Drawn blocks in all  27,094 um2
 
 .. image:: pf_bias_layout.png
 
-10. PLL, first cut
-==================
+10. PLL
+=======
 
-A charge-pump PLL is to make the 2.44 GHz LO from the 20 MHz REF. Its first
-cut is built on schematics and simulated beside the front end. It is not
-joined to the front end yet, so the macro still takes its LO from LOP and
-LON.
+A charge-pump PLL is to make the 2.44 GHz LO from the 20 MHz REF. It is
+built on schematics and simulated beside the front end. It is not joined to
+the front end yet, so the macro still takes its LO from LOP and LON.
 
 REF passes an OR2 with PLLPD into a phase-frequency detector whose reset
 runs through a delay of three inverters, so UP and DN overlap by 280 to
 530 ps and the pump has no dead zone. The current-steering pump mirrors
 IB_CP, one PMOS unit of pf_bias, at a ratio of one, and a unity-gain buffer
-with NMOS and PMOS input pairs holds the idle branch at VCTRL. The third-order
-filter of rppd and cap_cmim (R2 68 kohm, C1 11 pF, C2 0.4 pF, R3 25 kohm,
-C3 0.4 pF) drives the varactors of an NMOS cross-coupled LC VCO, whose coil
-is a lumped 5 nH model of Q 10 with its centre tap on the supply. A third of
-the tank is cap_cmim, whose corner moves against that of the MOS
-capacitance, so one varactor band covers every corner. AC-coupled
-self-biased inverters square each side of the tank. A chain of six TSPC 2/3
-cells divides OUTP by N = 120 + CH[1:0]. While PLLPD is high the pump, the
-buffer, the VCO and the divider are off, and two long diodes in series
-preset VCTRL to near mid-supply.
+with NMOS and PMOS input pairs holds the idle branch at VCTRL. The filter on
+the pump node (R2 37 kohm in series with C1 24.6 pF, and C2 0.77 pF) drives
+an NMOS cross-coupled LC VCO, whose coil is a lumped 5 nH model of Q 10 with
+its centre tap on the supply. VCTRL reaches the VCO's varactors through
+2 kohm into a node bypassed by 0.5 pF, and that resistor and the node's 0.8
+to 1.4 pF are the loop's third pole near 70 MHz. The varactors are coupled
+to the tank through cap_cmim, with their gates biased by a follower, so no
+thin oxide carries the tank's peak. The fixed capacitance is cap_cmim, and a
+2-bit bank of cap_cmim with NMOS switches, 0.1 and 0.2 pF a side, moves the
+tank by 40 to 60 MHz a step. AC-coupled self-biased inverters square each
+side of the tank. A chain of six TSPC 2/3 cells divides OUTP by
+N = 120 + CH[1:0]. While PLLPD is high the pump, the buffer, the VCO and the
+divider are off, and two long diodes in series preset VCTRL to near
+mid-supply.
+
+The control logic pf_pllctl runs on the PLL's gated REF and the divider's
+output. At each PLL wake it holds the pump off with HOLD, so VTUNE stays at
+its preset, and searches the band from code 2 by two counts of the divider's
+edges over 40 REF periods each. A code passes when its count reaches 40,
+which keeps the slowest band at or just above the channel. HOLD then falls
+4.45 us after PLLPD and the loop closes. LOCK rises after 16 consecutive REF
+periods whose UP and DN pulses end before a delay of about 1 ns (0.65 to
+1.57 ns over the Liberty corners after routing), and one period beyond
+about 2 ns drops it. PLLPD clears LOCK at once, two divider edges with no
+REF edge between them clear it, and TIMEOUT rises when LOCK has not risen
+400 divider periods after PLLPD falls. The logic passes its own bench around
+a loop model at the slow, typical and fast gate delays (rows pllctl_bench
+and pllctl_reset), and is routed with pf_seq as one block (rows seq_setup_slack,
+seq_hold_slack and seq_route).
 
 The level pf_pll has the pins below.
 
@@ -471,6 +509,8 @@ Pin         Direction  Function
 REF         input      20 MHz reference clock
 PLLPD       input      Power-down of the PLL alone, high turns it off
 CH0, CH1    input      Channel code, N = 120 + 2 CH1 + CH0, code 2 gives 2.44 GHz
+BAND0/1     input      VCO band code from pf_pllctl, a higher code is slower
+HOLD        input      High holds the pump off and VTUNE at its preset
 IBCP        input      Pump reference current from IB_CP of pf_bias
 LOP, LON    output     Squared VCO outputs, VSS to VDD
 VDDPLL      supply     1.14 to 1.26 V
@@ -479,50 +519,66 @@ VSS         ground     Common ground
 
 The block benches (vco, div, cp) and the loop model bench (pll_model) run
 at the four corners in CI, and their rows are listed in section 3.2. The
-loop model takes f(VCTRL) from a VCO staircase, the pump's up and down
-currents from its DC sweep, and the filter's values fitted to its AC run,
-all at the same corner. It steps the loop in time from the preset with the
-pump currents as measured, which fall off at the rails. Its phase noise is
-an estimate from Leeson's formula with an assumed noise factor of 2 and the
-pump's white noise, without flicker, reference or divider noise. The table
-below gives the main figures at each corner.
+vco bench steps every band through six VTUNE levels and reads each channel
+in the band whose frequency at VDD/2 lies nearest it. The divider counts
+from an ideal 2.85 GHz clock, above the VCO's fastest at every corner and
+crossing. The loop model reads the four bands at the pump's preset, steps
+the logic's search with its own parameters, and takes the kept band's
+f(VTUNE) from a staircase, the pump's up and down currents from its DC
+sweep, and R2, C1, C2 and the VCO's series resistor and control node fitted
+to an AC run of the filter with the VCO at the locked VTUNE, all at the same
+corner. It steps the loop in time from the preset with the pump currents as
+measured, which fall off at the rails, and the lock time counts the search.
+Its phase noise is an estimate from Leeson's formula with an assumed noise
+factor of 2 and the pump's white noise, without flicker, reference or
+divider noise. The table below gives the main figures at each corner.
 
 .. generated: pll
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
 
-=============================================  ========  ========  =========  ========
-Figure                                         tt        ss_hot    ss_cold    ff_cold
-=============================================  ========  ========  =========  ========
-VCO at VCTRL = 0 (GHz)                         2.335     2.336     2.323      2.331
-VCO at VCTRL = VDD (GHz)                       2.584     2.573     2.562      2.586
-VCTRL at 2.40 GHz (V)                          0.7187    0.6639    0.6497     0.7843
-VDD less VCTRL at 2.46 GHz (V)                 0.3659    0.3603    0.3944     0.3503
-Kvco at 2.44 GHz (GHz/V)                       0.5334    0.5653    0.6829     0.4933
-VCO and squarers, supply current (mA)          1.411     1.168     1.109      1.677
-Squarer output swing (V)                       1.283     1.208     1.222      1.343
-Squarer duty cycle (%)                         48.93     48.99     49.95      48.92
-VCO power-down current (uA)                    0.003484  0.003376  0.0001712  0.006048
-Divider count, CH = 2, VCO at VCTRL = VDD      122       122       122        122
-Divider input during the count (GHz)           2.582     2.571     2.56       2.584
-Divider chain, supply current (mA)             0.3998    0.3617    0.3616     0.4355
-Pump current at VCTRL = 0.6 V (uA)             21.08     21.14     14.29      21.88
-Up and down apart, 0.25 V to VDD - 0.25 V (%)  1.562     1.678     1.584      1.802
-Idle buffer phase margin (deg)                 70.4      73        72.77      66.47
-PFD reset overlap (ps)                         388.3     525.1     516.2      282.6
-VCTRL preset in power-down (V)                 0.6003    0.5704    0.553      0.6354
-PFD and pump, supply current (uA)              78.61     75.82     48.94      84.19
-PFD and pump, power-down current (uA)          0.1904    0.121     0.102      0.3334
-Locked VCTRL, CH = 2 (V)                       0.7986    0.7471    0.7163     0.8687
-Kvco at the locked VCTRL (GHz/V)               0.5334    0.5656    0.683      0.5052
-Filter capacitance, fitted (pF)                11.86     13.04     13.04      10.68
-Loop crossover (MHz)                           0.9025    1.013     0.8424     0.8276
-Phase margin, continuous time (deg)            57.04     53.96     56.28      57.5
-Phase margin less half a REF period (deg)      48.92     44.85     48.7       50.06
-Lock time from PLLPD falling (us)              2.575     1.325     2.725      2.675
-Phase noise estimate at 100 kHz (dBc/Hz)       -104      -102.7    -101       -105.6
-Phase noise estimate at 1 MHz (dBc/Hz)         -104.3    -102.1    -101.6     -106.5
-=============================================  ========  ========  =========  ========
+======================================================  ========  ========  =========  =======
+Figure                                                  tt        ss_hot    ss_cold    ff_cold
+======================================================  ========  ========  =========  =======
+VCO band 0 at VTUNE = 0.25 V (GHz)                      2.345     2.297     2.289      2.396
+VCO band 0 at VTUNE = VDD, the fastest (GHz)            2.574     2.508     2.504      2.64
+VCO band 3 at VTUNE = 0.25 V (GHz)                      2.221     2.165     2.159      2.283
+VCO band 3 at VTUNE = VDD - 0.25 V (GHz)                2.406     2.333     2.332      2.482
+Band nearest 2.44 GHz at VTUNE = VDD/2                  1         0         0          2
+Lowest VTUNE of the channels, each in its band (V)      0.5555    0.5557    0.5564     0.5944
+VDD less the highest VTUNE of the channels (V)          0.5827    0.5216    0.5307     0.6248
+Least overlap of adjacent bands, share of a band        0.7344    0.7019    0.7089     0.761
+Kvco at 2.44 GHz in its band (GHz/V)                    0.6317    0.6479    0.7021     0.5702
+Control-node capacitance at the locked VTUNE (pF)       1.133     1.041     0.9979     1.14
+RF at the varactors, pump node held, peak to peak (mV)  42.99     23.76     27.51      68.71
+Worst oxide voltage of the VCO's devices (V)            1.242     1.166     1.163      1.302
+VCO and squarers, supply current (mA)                   1.363     1.088     1.024      1.665
+Squarer output swing (V)                                1.251     1.121     1.146      1.317
+Squarer duty cycle (%)                                  48.22     47.06     50.24      48.31
+VCO power-down current (uA)                             0.007012  0.004863  0.0006188  0.02011
+Divider count, CH = 2, 2.85 GHz clock                   122       122       122        122
+Divider input during the count (GHz)                    2.85      2.85      2.85       2.85
+Divider chain, supply current (mA)                      0.4382    0.396     0.3972     0.4774
+Pump current at VCTRL = 0.6 V (uA)                      21.08     21.14     14.29      21.88
+Up and down apart, 0.25 V to VDD - 0.25 V (%)           1.562     1.678     1.584      1.802
+Idle buffer phase margin (deg)                          70.4      73        72.77      66.47
+PFD reset overlap (ps)                                  388.3     525.1     516.2      282.6
+VCTRL preset in power-down (V)                          0.6003    0.5704    0.553      0.6354
+PFD and pump, supply current (uA)                       78.61     75.82     48.94      84.19
+PFD and pump, power-down current (uA)                   0.1904    0.121     0.102      0.3334
+Band kept by the search, CH = 2                         1         0         0          3
+Search, PLLPD falling to the loop closing (us)          4.425     4.425     4.425      4.425
+Locked VTUNE, CH = 2 (V)                                0.5839    0.5689    0.5464     0.6731
+Kvco at the locked VTUNE (GHz/V)                        0.6754    0.6942    0.914      0.4622
+VCO control node, fitted as C3 (pF)                     1.174     1.146     1.045      0.8131
+Filter and control node capacitance, fitted (pF)        26.37     28.93     28.86      23.59
+Loop crossover (MHz)                                    0.6434    0.7135    0.6375     0.4505
+Phase margin, continuous time (deg)                     60.55     60.36     61.45      56.81
+Phase margin less half a REF period (deg)               54.76     53.94     55.72      52.76
+Lock time from PLLPD falling, search included (us)      9.075     9.475     9.325      9.425
+Phase noise estimate at 100 kHz (dBc/Hz)                -103.7    -102.4    -100.7     -104.9
+Phase noise estimate at 1 MHz (dBc/Hz)                  -106.9    -104.5    -104.1     -111.6
+======================================================  ========  ========  =========  =======
 
 .. end generated
 
@@ -586,7 +642,7 @@ The rows that the last run did not meet are listed below with their figures.
 
 .. generated: unmet
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of commit 5d5dedd.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
 
 * cascade_nf (stretch): missed 8.71973 dB (at most 7) at ss_hot; 4 values from 6.4089 to 8.7197, 3 outside
 
@@ -600,28 +656,19 @@ signoff/pending with the items below, which are not rows of signoff.
 * The follower sinks' VDSAT is 127 mV at tt and up to 149 mV at ff, 1.14 V,
   85 C, above the 0.12 V of the headroom budget. In moderate inversion it
   cannot fall much lower, and every sink's VDS stays at least 213 mV above it.
-* The whole CI run took 176 CPU minutes and 32 minutes of wall time in the
-  clean-clone run of 5d5dedd, with a closed-loop PLL run holding one core
-  beside it (165 CPU minutes and 28 minutes in that of 22e12fd, before the
-  PLL), above the project's budgets of 120 CPU minutes and 30 minutes. The
-  PLL's benches took 16.2 CPU minutes in that clone against their share of
-  15, and 10.5 in an earlier run (README, section 5, and doc/failures.rst,
-  sections 6.6 and 9.16).
-* The model's LNA IIP3, from M1's static odd-order terms, is 3.7 dB above the
-  LNA alone at tt and 6.1 dB at ss_hot (section 4). The LNA sets 6 to 12 % of
-  the cascade, so the model's cascade still agrees with the transistors
-  within 0.42 dB, but the cause of the LNA's difference was not located.
-* The PLL is a first cut on schematics. It is not joined to the front end:
-  the LOSEL path of pf_lobuf, the PLLPD, CH and LOSEL pins of the macro, the
-  lock detector pf_lock, the PLL mode of the sequencer and the bias running
-  while only the PLL is awake are not built. Its leaves are not drawn.
-* The PLL's closed loop on transistors has run at tt only, and its rows
-  have not been run at the crossing corners. No row holds its power-down
-  current yet.
-* After lock, VCTRL at the VCO carries 57 mV peak to peak in the
-  closed-loop run at tt, sampled every 5 ns. Its source, reference ripple or
-  the tank's second harmonic through the varactors, was not resolved, and
-  no spur row exists yet.
-* The VCO tank peaks above VDD on thin-oxide gates, about 1.47 V at tt and
-  1.58 V at ff_cold, from the VCO's design runs. No reliability check has
-  been made.
+* The model's LNA IIP3 with the LO parked agrees with the LNA alone within
+  0.5 dB at tt and ss_hot. Against the LNA with the LO running it reads
+  0.95 dB high at tt and 1.14 dB at ss_hot, because the running mixer's own
+  products reach the gates, and those are counted in the mixer's term
+  (section 4 and doc/twotone.rst).
+* The PLL is not joined to the front end: the LOSEL path of pf_lobuf, the
+  PLLPD, CH and LOSEL pins of the macro, the PLL mode of the sequencer and
+  the bias running while only the PLL is awake are not built. Its leaves are
+  not drawn.
+* ``make pll_lock`` runs the band search and lock on transistors with
+  pf_pllctl co-simulated at tt and at ff, 1.26 V, -20 C with wcs passives,
+  but neither run has been made on this design, because each takes several
+  CPU hours. doc/pll_lock.rst still holds the first cut's run at tt, made
+  without the logic and before the band bank, and the closed loop's
+  reference spur is not measured. No row holds the PLL's power-down current
+  yet.

@@ -381,8 +381,11 @@ the plan.
      - The fixed MOS capacitors carried the whole tank peak to VSS, 1.46 V
        at tt and 1.58 V at ff_cold, on 1.2 V oxide.
      - serious
-     - See the VCO's section of the datasheet for the repair. No thin
-       oxide carries more than 1.32 V over the VTUNE window.
+     - The fixed capacitance is cap_cmim, the bank is cap_cmim with its
+       open switches' nodes held at mid-supply, and the varactors are
+       coupled to the tank through cap_cmim with their gates biased near
+       0.86 V. The worst oxide voltage is then the squarers' own logic
+       overshoot, 1.30 V at ff_cold.
      - row vco_oxide on oxide_peak_v at the four corners (vco bench), and
        at the crossings (doc/crossings.rst)
    * - DR32

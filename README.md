@@ -99,53 +99,48 @@ holds every unmet row and every part not built yet with its reason.
 
 ## 5. Time and CPU
 
-`.ci/run` in a clean clone of commit 5d5dedd beside a copy of the shared folder, with an empty HOME,
-passed in 1,928 s (32 minutes) on this project's 8-core development machine, which also runs its
-CI. One ngspice run of `make pll_lock` held one core of the machine for the whole time. The CI run
-used 10,571 CPU s (176 CPU minutes, user and system time from /usr/bin/time around `.ci/run`, the
-build and the unit tests included). Each configuration's `signoff run` is listed below, as
-`make test` prints it from /usr/bin/time.
+`.ci/run` in a clean clone of commit f1738da beside a copy of the shared folder, with an empty HOME,
+passed in 946 s (15.8 minutes) on this project's 8-core development machine, which also runs its
+CI. It used 5,060 CPU s (84 CPU minutes, user and system time from /usr/bin/time around `.ci/run`,
+the build and the unit tests included), within the project's budgets of 30 minutes on 8 cores and
+120 CPU minutes. One ngspice run of `make pll_lock` held one core of the machine for the whole
+time. Each configuration's `signoff run` is listed below, as `make test` prints it from
+/usr/bin/time.
 
 | Configuration | Verdict | Wall | CPU (user and system) |
 |---|---|---|---|
-| signoff/pf_bbsf.toml | SIGNOFF PASS | 13.4 s | 47.6 s |
-| signoff/pf_bias.toml | SIGNOFF PASS | 10.6 s | 51.6 s |
-| signoff/pf_core.toml | SIGNOFF PASS | 114.7 s | 450.0 s |
-| signoff/pf_lobuf.toml | SIGNOFF PASS | 20.4 s | 92.8 s |
-| signoff/potash_front.toml | SIGNOFF PASS | 1,731.1 s | 9,903.5 s |
+| signoff/pf_bbsf.toml | SIGNOFF PASS | 6.6 s | 24.5 s |
+| signoff/pf_bias.toml | SIGNOFF PASS | 6.7 s | 31.4 s |
+| signoff/pf_core.toml | SIGNOFF PASS | 54.1 s | 208.3 s |
+| signoff/pf_lobuf.toml | SIGNOFF PASS | 10.4 s | 49.5 s |
+| signoff/potash_front.toml | SIGNOFF PASS | 841.4 s | 4,733.2 s |
 
-A second clean-clone run, of commit bc52b6d (the same circuits and benches, with the lock
-document and the edge reader changed) and with no other job on the machine, passed in 1,881 s and
-11,167 CPU s: potash_front.toml took 1,678 s and 10,463 CPU s, pf_core.toml 124 s and 469 CPU s.
-In the run of 5d5dedd the rows of potash_front.toml took 1,322 s and its four planted faults 408 s
-of wall time. The
-clean-clone run of 22e12fd, before the PLL and with no other job on the machine, took 1,707 s and
-9,869 CPU s, and one of c23984f took 8,595 CPU s for the same work as 22e12fd, so CPU time varies
-by about 15 % on this machine, and more while other jobs run.
+CPU time depends on the machine. The clean-clone run of bc52b6d took 11,167 CPU s and 1,881 s on
+the machine of an earlier session, where pf_core.toml alone took 469 CPU s against 208 s here, and
+the clean-clone run of 9066a0d took 6,858 CPU s on a third machine. A machine as slow as the first
+would put this run near 11,000 CPU s, over the budget, and a 2-core machine near 45 minutes of
+wall time.
 
-The PLL's benches were timed in the same clone after the CI run, each at the four corners on one
-core with /usr/bin/time around `signoff sim`, while the `make pll_lock` run still held one core.
-The table below gives their CPU time. The planted fault pump_down_wide runs the cp bench once more
-at the four corners.
+The table below gives each bench of potash_front.toml at its own corners and samples, the planted
+faults apart. The receive bench is ngspice's analysis time of its 16 runs in the CI run above. The
+others were timed after it in the same clone with /usr/bin/time around `signoff sim` of that bench
+alone, three benches at a time and the `make pll_lock` run beside them.
 
-| Bench | CPU at four corners | Earlier run of the same decks |
+| Bench | CPU s | Runs |
 |---|---|---|
-| vco | 85.1 s | 52.4 s |
-| div | 583.1 s | 396.7 s |
-| cp | 89.3 s | 50.9 s |
-| pll_model | 216.5 s | 128.2 s |
-| In all | 974.0 s | 628.2 s |
+| receive | 2,513 | 8 wake-up runs of 183 to 257 s and 8 settled runs of 87 to 111 s, both REF phases at four corners |
+| offset | 591 | 30 mismatch samples at tt |
+| model | 403 | four corners |
+| pll_model | 370 | four corners, the band search, the kept band's staircase and the filter's AC run |
+| div | 205 | four corners, from a 2.85 GHz clock |
+| bias_start | 118 | four corners and 30 mismatch samples |
+| seq_flow | 108 | pf_seq and pf_pllctl through the stock flow |
+| vco | 101 | four corners, four bands |
+| powerup, pdcurrent | 143 | four corners each |
+| cp, lobuf, lna, bbsf, coils | 99 | four corners each (coils at tt) |
+| pll_sim, seq_sim | 10 | no corners |
 
-The earlier column is a run of the same decks in the working tree before commit e8e8cce, four
-benches at once on the same machine. The PLL's share of CI is 15 CPU minutes. It was met in the
-earlier run (10.5 minutes, 11.3 with the fault's cp runs) and missed in the clean-clone run (16.2
-minutes, about 17.7 with them), and it stays on signoff/pending with the whole CI's time.
-
-The project allows the whole signoff run 120 CPU minutes and CI 30 minutes on 8 cores, so neither is
-met, and both stay on signoff/pending (ci_cpu). The receive bench dominates: in the run of 22e12fd
-its 16 ngspice runs reported 5,430 s of analysis time, 10 to 13 minutes a corner and REF phase. The
-wake-up record ends 360 ns after PD at the latest phase, against 660 ns before, but with the LO
-buffer, followers and bias extracted every time step costs about 1.7 times as much as with the core
-alone (doc/failures.rst, section 6.6). On a 2-core machine the same CPU time would take about 90
-minutes. No single run is longer there than on 8 cores, so no time-out is reached, but CI was not
-run on such a machine.
+The PLL's benches (vco, div, cp, pll_model and pll_sim) take 720 CPU s, within their share of
+15 CPU minutes. The planted faults took 204 s of wall time in the CI run. The locked rows
+conversion_gain, wake_settle, rdy_after_settle and rdy_by name both REF phases at every corner, so
+the receive bench keeps both phases at every corner in CI (doc/failures.rst, section 6.8).
