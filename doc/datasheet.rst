@@ -661,6 +661,12 @@ signoff/pending with the items below, which are not rows of signoff.
   0.95 dB high at tt and 1.14 dB at ss_hot, because the running mixer's own
   products reach the gates, and those are counted in the mixer's term
   (section 4 and doc/twotone.rst).
+* On the loop model at ff, 1.26 V, -20 C with wcs passives and CH = 3, every
+  band runs below 2.46 GHz at the preset, so the search keeps band 0 and the
+  loop locks on the flat top of the varactors' curve (Kvco 0.22 GHz/V at
+  VTUNE 0.72 V). The model then locks 12.0 us after PLLPD falls, against
+  10 us, so the bank needs more reach above the channel. The model was not
+  run at the other crossings or codes.
 * The PLL is not joined to the front end: the LOSEL path of pf_lobuf, the
   PLLPD, CH and LOSEL pins of the macro, the PLL mode of the sequencer and
   the bias running while only the PLL is awake are not built. Its leaves are

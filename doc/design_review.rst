@@ -413,7 +413,9 @@ the plan.
        in pf_pllctl at each PLL wake with VTUNE at its preset.
      - rows vco_range_low, vco_range_high and vco_band_overlap at the four
        corners (vco bench) and at the crossings (doc/crossings.rst); the
-       search in the pll_sim bench and in the loop model's lock_time
+       search in the pll_sim bench and in the loop model's lock_time. At
+       ff, 1.26 V, -20 C, wcs with CH = 3 the model keeps band 0 and locks
+       in 12.0 us on the varactors' flat top (signoff/pending).
    * - DR35
      - LOCK could not fall without REF, and a time-out counted on REF never
        fires when REF stops.
