@@ -721,3 +721,15 @@ An SDF with a 1 ps timescale left the outputs unknown, and 1 ns works.
 Three dlygate4sd3 gates and two clock-tree buffers put the 1 ns sample at
 1.2 ns at the typical corner after routing. The third gate is now a
 dlygate4sd1, which gives 0.95 to 0.99 ns.
+
+9.28 Lock on the varactors' flat top at the ff wcs crossing
+-----------------------------------------------------------
+On the loop model at ff, 1.26 V, -20 C with wcs passives and CH = 3, band 0
+runs 2.423 GHz at the preset, below the 2.46 GHz channel, so the search
+keeps band 0 and the loop locks at VTUNE 0.72 V, where Kvco is 0.22 GHz/V
+and the crossover 0.22 MHz. The model locks 12.0 us after PLLPD falls. The
+VCO's rows hold there, because 2.46 GHz is still reached inside the window,
+but the bank lacks reach above the channel at that corner. Shifting the
+whole tank up would put 2.40 GHz on the curve's flat bottom at the bcs
+crossings instead, so the bank needs wider or more steps. It stands in
+signoff/pending (pll_lock_crossing).
