@@ -666,9 +666,11 @@ signoff/pending with the items below, which are not rows of signoff.
   loop locks on the flat top of the varactors' curve (Kvco 0.22 GHz/V at
   VTUNE 0.72 V). The model then locks 12.0 us after PLLPD falls, against
   10 us, so the bank needs more reach above the channel. Band 0 at
-  VTUNE = VDD/2 also runs below 2.46 GHz at ss_hot, ss_cold and every wcs
-  crossing (2.393 to 2.448 GHz), so CH = 3 meets the same flat top there.
-  The model was run with CH = 3 at that one crossing only.
+  VTUNE = VDD/2 runs 2.393 to 2.430 GHz at the other wcs crossings as well,
+  where the model was not run. With CH = 3 at ss_hot and ss_cold, whose
+  presets sit lower, the model locks in 9.58 and 8.18 us. At ss, 1.14 V,
+  -20 C, bcs with CH = 0 the model stops, because its filter fit misses the
+  AC run by 1.66 % up to 10 MHz.
 * The PLL is not joined to the front end: the LOSEL path of pf_lobuf, the
   PLLPD, CH and LOSEL pins of the macro, the PLL mode of the sequencer and
   the bias running while only the PLL is awake are not built. Its leaves are
