@@ -409,8 +409,9 @@ The divider counted exactly N from its 2.85 GHz clock at every crossing.
 The loop model, run by hand at the same eleven crossings with CH = 2 on
 commit 749b493 (``signoff sim signoff/crossings/potash_front.toml
 pll_model --corner NAME``), gave a sampled phase margin of 52.4 to 57.3
-degrees and a lock time of 7.4 to 9.5 us, the worst at ss, 1.14 V, 85 C with
-wcs passives.
+degrees and a lock time of 7.4 to 9.5 us. The least margin is at ff,
+1.14 V, -20 C with bcs passives, and the longest lock at ss, 1.14 V, 85 C
+with wcs passives.
 
 Mismatch is run with 30 fixed-seed samples at tt. The bias start-up holds in
 every sample (row bias_startup_mismatch), and the baseband offset sigma before
