@@ -4,9 +4,10 @@
 """Usage: python3 tools/pll_lock.py, or make pll_lock from the project root.
 
 python3 tools/pll_lock.py --reuse COMMIT WALL CPU writes the document again
-from the runs that make pll_lock left in build/pll_lock on COMMIT, with the
-wall and CPU seconds that /usr/bin/time gave around that make, and runs
-nothing.
+from the runs that make pll_lock, or its commands run one by one, left in
+build/pll_lock on COMMIT, with the wall and CPU seconds that /usr/bin/time
+gave around them, and runs nothing. A run that is missing is reported as
+not made.
 """
 
 import glob
@@ -237,10 +238,10 @@ def main():
     commit = simruns.commit_name()
     if len(sys.argv) == 5 and sys.argv[1] == "--reuse":
         run_commit, timing = sys.argv[2], (float(sys.argv[3]), float(sys.argv[4]))
-        origin = (f"These figures come from ``make\xa0pll_lock`` on commit {run_commit}. This "
-                  f"document was written again from that run's logs by ``tools/pll_lock.py "
-                  f"--reuse`` on commit {commit}, and the times are those of /usr/bin/time "
-                  "around the make, which includes the package check and the build.")
+        origin = (f"These figures come from the commands below, run on commit {run_commit}. "
+                  f"This document was written from their logs by ``tools/pll_lock.py --reuse`` "
+                  f"on commit {commit}, and the times are those that /usr/bin/time gave around "
+                  "the runs that were made.")
     elif len(sys.argv) == 1:
         os.makedirs(OUT, exist_ok=True)
         started = time.time()
