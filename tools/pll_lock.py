@@ -73,6 +73,8 @@ def simulate(run):
 
 def read(run):
     corner, _, bench = run
+    if not os.path.exists(folder(*run) + ".log"):
+        return {"failed": "not made", "figures": {}}
     try:
         result = simruns.read_log(folder(*run) + ".log", bench, corner)
         figures = simruns.numbers(result["summary"])
