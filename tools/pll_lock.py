@@ -222,8 +222,7 @@ def write(results, verdicts, origin, timing, plotted):
         for label, value in rows(corner, channel, results, verdicts[corner, channel]):
             text += [f"   * - {simruns.escape(label)}", f"     - {simruns.escape(value)}"]
         text.append("")
-    text += ["3. Run time", "===========", "",
-             f"All {len(RUNS)} runs took {timing[0]:.0f} s of wall time and {timing[1]:.0f} CPU s.", ""]
+    text += ["3. Run time", "===========", "", *simruns.wrap(timing), ""]
     if plotted:
         text += ["The figure below shows VTUNE at the varactors against time.", "",
                  f".. image:: {os.path.basename(plotted)}", ""]
@@ -239,7 +238,10 @@ def main():
     os.chdir(ROOT)
     commit = simruns.commit_name()
     if len(sys.argv) == 5 and sys.argv[1] == "--reuse":
-        run_commit, timing = sys.argv[2], (float(sys.argv[3]), float(sys.argv[4]))
+        run_commit = sys.argv[2]
+        timing = (f"The transistor runs that were made took {float(sys.argv[3]):.0f} s of wall "
+                  f"time and {float(sys.argv[4]):.0f} CPU s, and each model run takes about "
+                  "100 CPU s.")
         origin = (f"These figures come from the commands below, run on commit {run_commit}. "
                   f"This document was written from their logs by ``tools/pll_lock.py --reuse`` "
                   f"on commit {commit}, and the times are those that /usr/bin/time gave around "
@@ -250,7 +252,8 @@ def main():
         with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
             list(pool.map(simulate, RUNS))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        timing = (time.time() - started, usage.ru_utime + usage.ru_stime)
+        timing = (f"All {len(RUNS)} runs took {time.time() - started:.0f} s of wall time and "
+                  f"{usage.ru_utime + usage.ru_stime:.0f} CPU s.")
         origin = f"These figures come from ``make\xa0pll_lock`` on commit {commit}."
     else:
         print(__doc__, file=sys.stderr)
