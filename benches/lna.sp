@@ -20,7 +20,8 @@ Vlop     lop      0        {vdd}
 Vlon     lon      0        0
 
 * ============================================================================
-* Copy for S-parameters, port 2 across the mixer gates
+* Copy for S-parameters, port 2 across the mixer gates: the two-port gives mu,
+* and S11 is read from it with port 2 open, as the mixer gates load the balun
 * ============================================================================
 Vport1   rfs      0        dc 0 ac 1 portnum 1 z0 50
 Xsp      rfs lop lon pd gt0 gt1 en pre clamp ifps ifns vdd vdd vdd vdd vdd 0 pf_analog
@@ -76,7 +77,9 @@ let mu_min = vecmin(mu)
 echo "mu_min = $&mu_min"
 
 sp lin 41 2.40e9 2.48e9
-let s11_db = vecmax(db(s_1_1))
+* port 2 open: S11 + S12 S21 / (1 - S22), which is (z11 - 50)/(z11 + 50)
+let s11_open = s_1_1 + s_1_2*s_2_1/(1 - s_2_2)
+let s11_db = vecmax(db(s11_open))
 echo "s11_db = $&s11_db"
 
 ac lin 1 2.44e9 2.44e9

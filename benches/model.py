@@ -125,7 +125,8 @@ def lna_stage():
         "im5_margin_db": margin,
         "image_factor": (model.noise_factor(at(noise, "lna_in_noise", IMAGE_HZ))
                          * (model.lna_voltage_gain(network, IMAGE_HZ) / gain) ** 2),
-        "s11_db": 20 * math.log10(abs(model.at_frequency(network.s[:, 0, 0], network.f, RF_HZ))),
+        "s11_db": 20 * math.log10(abs(model.at_frequency(model.lna_input_reflection(network),
+                                                         network.f, RF_HZ))),
         "network": network,
     }
 

@@ -92,7 +92,10 @@ ff_cold  ff       1.26 V  -20 C       bcs
 3.1 Specification rows
 ----------------------
 
-The rows of the specification are listed below. The tt column gives both
+Conversion gain is a voltage gain, the 10 MHz differential amplitude at IFP
+and IFN over half the EMF of the 50 ohm source, which is the RF amplitude at a
+matched RFIN. S11 is read at RFIN with the mixer gates as the balun's only
+load. The rows of the specification are listed below. The tt column gives both
 REF phases where a row runs at both. The source column says whether a figure
 comes from the model or from transistors, and which blocks were simulated as
 their extractions.
@@ -200,7 +203,8 @@ row holds the power budget's 3.0 mA within 10 % at tt.
 ----------
 
 The LNA's input match and noise figure at tt are plotted below from the
-model bench's block run, which holds the extracted core.
+model bench's block run, which holds the extracted core. The match is read
+with the mixer gates as the balun's only load.
 
 .. image:: lna_s11_nf.png
 
@@ -226,7 +230,8 @@ inverse squares of the IP3 amplitudes add at the input. The bench ``model``
 corner that signoff gives:
 
 * the LNA as a two-port from RFIN to the mixer gates (S-parameters read into
-  scikit-rf, with the mixer inside), its noise from .noise, and its IIP3 from
+  scikit-rf, with the mixer inside), its S11 from the two-port's z11 with
+  port 2 open, its noise from .noise, and its IIP3 from
   a 70 ns two-tone run of the chain at 2.44 and 2.46 GHz with the LO parked,
   read at the gates, because the static odd-order terms of M1 leave out the
   degeneration's feedback at RF (doc/failures.rst, section 7.6),
@@ -286,7 +291,9 @@ Wake-up from time constants, latest REF phase             151.3 ns
 
 .. end generated
 
-With nominal devices the double-balanced mixer cancels its LO feedthrough,
+The LNA's gain is referred to the source EMF and the chain's conversion gain
+to half of it, so the three stage gains add up to 6.02 dB less than the
+chain's. With nominal devices the double-balanced mixer cancels its LO feedthrough,
 so the LO figures above sit at the numerical floor. The offset with mismatch
 is the offset bench's (row bb_offset_sigma).
 

@@ -202,8 +202,8 @@ gives the five findings and what covers each in this project.
 
 The built circuit was reviewed again by reading its netlists, benches,
 waveforms and datasheet, by a clean-clone CI run and by runs of its own
-benches with other stimuli. Three of the findings concern the front end and
-are listed below. The others concern the PLL and are listed in section 4,
+benches with other stimuli. The findings that concern the front end are
+listed below. The others concern the PLL and are listed in section 4,
 where DR25 appears again for the PLL's share of the CPU time.
 
 .. list-table::
@@ -249,6 +249,12 @@ where DR25 appears again for the PLL's share of the CPU time.
        time is written down from one clean-clone run.
      - CPU time of each configuration in the README, and the ci_cpu line
        of signoff/pending while the budget is not met
+   * - DR37
+     - S11 was read with 50 ohm across the balun secondary, which the macro
+       lacks: 3 to 4 dB better than the macro at tt.
+     - minor
+     - S11 is read with port 2 open, from the same two-port.
+     - rows s11 and s11_stretch (lna bench)
 
 
 4. Review of the PLL plan

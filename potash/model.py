@@ -161,6 +161,15 @@ def lna_voltage_gain(network, frequency, source=R0):
     return abs(z[1, 0] / (z[0, 0] + source))
 
 
+def lna_input_reflection(network, source=R0):
+    """S11 at RFIN over the sweep with port 2 open, as the mixer gates load
+    the balun: (z11 - R0)/(z11 + R0)."""
+    if not np.all(np.isfinite(network.s)):
+        raise MeasureError("the two-port holds a value that is not finite")
+    z11 = network.z[:, 0, 0]
+    return (z11 - source) / (z11 + source)
+
+
 def lna_reverse_gain(network, frequency, source=R0):
     """RFIN over a voltage forced at port 2, port 1 loaded by the source."""
     z = at_frequency(network.z, network.f, frequency)

@@ -184,6 +184,25 @@ def test_two_port_gains_of_resistive_tee():
     assert model.lna_reverse_gain(network, 2.45e9) == pytest.approx(expected)
 
 
+def test_input_reflection_with_port_two_open():
+    frequency = np.array([2.40e9, 2.45e9, 2.50e9])
+    # z11 = 120 ohm above 50 gives +70/170, z11 = 30 ohm below gives -20/80
+    high = model.lna_input_reflection(tee(20.0, 100.0, 30.0, frequency))
+    low = model.lna_input_reflection(tee(10.0, 20.0, 30.0, frequency))
+    assert high == pytest.approx(np.full(3, 70 / 170))
+    assert low == pytest.approx(np.full(3, -20 / 80))
+    # the 50 ohm at port 2 is not the macro's load: S11 of the sweep differs
+    assert tee(20.0, 100.0, 30.0, frequency).s[1, 0, 0] != pytest.approx(70 / 170, abs=0.05)
+
+
+def test_input_reflection_refuses_garbled_network():
+    frequency = np.array([2.40e9, 2.45e9, 2.50e9])
+    network = tee(20.0, 100.0, 30.0, frequency)
+    network.s[1, 0, 0] = np.nan
+    with pytest.raises(MeasureError):
+        model.lna_input_reflection(network)
+
+
 def test_two_port_refuses_frequency_off_grid():
     network = tee(20.0, 100.0, 30.0, np.array([2.40e9, 2.45e9, 2.50e9]))
     with pytest.raises(MeasureError):

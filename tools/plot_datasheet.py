@@ -135,7 +135,7 @@ def save(plot, name):
 
 def plot_s11_nf(network, nf_db):
     frequency = network.f / 1e9
-    s11_db = 20 * np.log10(np.abs(network.s[:, 0, 0]))
+    s11_db = 20 * np.log10(np.abs(model.lna_input_reflection(network)))
 
     plot, axes = new_axes()
     shade_band(axes)
