@@ -102,7 +102,7 @@ their extractions.
 
 .. generated: specification
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of 00909f5.
 
 ================  ========================  ================  ==========  =======================  ==============================
 Row               Limit                     tt                Worst       Worst at                 Source
@@ -114,8 +114,8 @@ rdy_after_settle  at least 0 ns             95.18 ns          68.81 ns    ss_col
 rdy_by            at most 500 ns            203.1 / 249.1 ns  249.1 ns    ss_hot pd_to_ref_ns=48   transistors, blocks extracted
 active_power      at most 12 mW             7.926 / 7.927 mW  7.927 mW    tt pd_to_ref_ns=48       transistors, blocks extracted
 pd_current        at most 5 uA              0.2483 uA         1.174 uA    ff_cold temp=85          transistors, blocks extracted
-s11               at most -7 dB             -20.67 dB         -14.47 dB   ss_cold                  transistors, blocks extracted
-s11_stretch       at most -10 dB (stretch)  -20.67 dB         -14.47 dB   ss_cold                  transistors, blocks extracted
+s11               at most -7 dB             -17.82 dB         -14.17 dB   ss_cold                  transistors, blocks extracted
+s11_stretch       at most -10 dB (stretch)  -17.82 dB         -14.17 dB   ss_cold                  transistors, blocks extracted
 lna_nf            at most 3.5 dB            2.358 dB          2.805 dB    ss_hot                   transistors, blocks extracted
 lna_stability     at least 1                1.024             1.023       ss_hot                   transistors, blocks extracted
 bias_startup      at least 0.97             1                 1           ss_hot                   transistors, pf_bias extracted
@@ -143,7 +143,7 @@ and pf_bias.toml) on that block alone.
 
 .. generated: own
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of 00909f5.
 
 =======================  ===================================  ================  ============  ========================  ==================================================
 Row                      Limit                                tt                Worst         Worst at                  Source
@@ -217,7 +217,7 @@ model's cascade IIP3 with a third-order characteristic.
 .. image:: cg_level.png
 
 The three plots are made by tools/plot_datasheet.py (``make plots``), here
-from the model run at tt of the clean-clone CI run of commit 22e12fd.
+from the model run at tt of the clean-clone CI run of commit 00909f5.
 
 4. Model
 ========
@@ -262,32 +262,32 @@ The stage figures at tt are listed below.
 
 .. generated: model
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of 00909f5.
 
-========================================================  ============
-Figure (tt)                                               Value
-========================================================  ============
-LNA voltage gain, port EMF to mixer gates                 13.71 dB
-LNA noise figure                                          2.358 dB
-LNA IIP3, from a two-tone run with the LO parked          5.539 dBm
-S11 at 2.45 GHz                                           -24.55 dB
-Mixer conversion gain, gates to IF nodes                  3.771 dB
-Mixer and followers, noise figure at the gates            16.5 dB
-Mixer IIP3 at the gates, two-tone run, differential peak  498.2 mV
-Mixer IIP3 from the static transfer, for comparison       700 mV
-Follower gain at 10 MHz, loaded                           -3.029 dB
-Follower IIP3, differential peak                          5549 mV
-Follower 1 dB compression, differential peak              1830 mV
-Conversion gain, model                                    20.48 dB
-Conversion gain, chain on transistors                     20.26 dB
-Cascade IIP3                                              -15.9 dBm
-Cascade noise figure, double side band                    5.538 dB
-Cascade noise figure, image folded in                     7.29 dB
-Output offset, nominal devices                            -2.93e-10 mV
-LO at the outputs, differential peak                      0.003227 mV
-LO back at RFIN                                           -140.2 dBm
-Wake-up from time constants, latest REF phase             151.3 ns
-========================================================  ============
+===============================================================  ============
+Figure (tt)                                                      Value
+===============================================================  ============
+LNA voltage gain, port EMF to mixer gates                        13.71 dB
+LNA noise figure                                                 2.358 dB
+LNA IIP3, from a two-tone run with the LO parked                 5.539 dBm
+S11 at 2.45 GHz, mixer gates as the only load                    -20.24 dB
+Mixer conversion gain, gates to IF nodes                         3.771 dB
+Mixer and followers, noise figure at the gates                   16.5 dB
+Mixer IIP3 at the gates, two-tone run, differential peak         498.2 mV
+Mixer IIP3 from the static transfer, for comparison              700 mV
+Follower gain at 10 MHz, loaded                                  -3.029 dB
+Follower IIP3, differential peak                                 5549 mV
+Follower 1 dB compression, differential peak                     1830 mV
+Conversion gain, model, over half the source EMF                 20.48 dB
+Conversion gain, chain on transistors, over half the source EMF  20.26 dB
+Cascade IIP3                                                     -15.9 dBm
+Cascade noise figure, double side band                           5.538 dB
+Cascade noise figure, image folded in                            7.29 dB
+Output offset, nominal devices                                   -2.93e-10 mV
+LO at the outputs, differential peak                             0.003227 mV
+LO back at RFIN                                                  -140.2 dBm
+Wake-up from time constants, latest REF phase                    151.3 ns
+===============================================================  ============
 
 .. end generated
 
@@ -451,7 +451,7 @@ wiring between them.
 
 .. generated: drawn
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of 00909f5.
 
 ===================  ==========  ==================
 Block                Area        Wiring capacitance
@@ -548,7 +548,7 @@ divider noise. The table below gives the main figures at each corner.
 
 .. generated: pll
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of 00909f5.
 
 ======================================================  ========  ========  =========  =======
 Figure                                                  tt        ss_hot    ss_cold    ff_cold
@@ -655,7 +655,7 @@ The rows that the last run did not meet are listed below with their figures.
 
 .. generated: unmet
 
-.. Written by tools/datasheet_tables.py from the clean-clone CI run of f1738da.
+.. Written by tools/datasheet_tables.py from the clean-clone CI run of 00909f5.
 
 * cascade_nf (stretch): missed 8.71973 dB (at most 7) at ss_hot; 4 values from 6.4089 to 8.7197, 3 outside
 

@@ -99,32 +99,32 @@ holds every unmet row and every part not built yet with its reason.
 
 ## 5. Time and CPU
 
-`.ci/run` in a clean clone of commit f1738da beside a copy of the shared folder, with an empty HOME,
-passed in 946 s (15.8 minutes) on this project's 8-core development machine, which also runs its
-CI. It used 5,060 CPU s (84 CPU minutes, user and system time from /usr/bin/time around `.ci/run`,
-the build and the unit tests included), within the project's budgets of 30 minutes on 8 cores and
-120 CPU minutes. One ngspice run of `make pll_lock` held one core of the machine for the whole
-time. Each configuration's `signoff run` is listed below, as `make test` prints it from
+`.ci/run` in a clean clone of commit 00909f5 beside a copy of the shared folder, with an empty HOME,
+passed in 1,679 s (28.0 minutes) on this project's 8-core development machine, which also runs its
+CI, with nothing else running. It used 10,313 CPU s (172 CPU minutes, user and system time from
+/usr/bin/time around `.ci/run`, the build and the unit tests included). That is within the
+30 minutes on 8 cores and over the budget of 120 CPU minutes, so ci_cpu is open in
+signoff/pending. Each configuration's `signoff run` is listed below, as `make test` prints it from
 /usr/bin/time.
 
 | Configuration | Verdict | Wall | CPU (user and system) |
 |---|---|---|---|
-| signoff/pf_bbsf.toml | SIGNOFF PASS | 6.6 s | 24.5 s |
-| signoff/pf_bias.toml | SIGNOFF PASS | 6.7 s | 31.4 s |
-| signoff/pf_core.toml | SIGNOFF PASS | 54.1 s | 208.3 s |
-| signoff/pf_lobuf.toml | SIGNOFF PASS | 10.4 s | 49.5 s |
-| signoff/potash_front.toml | SIGNOFF PASS | 841.4 s | 4,733.2 s |
+| signoff/pf_bbsf.toml | SIGNOFF PASS | 12.2 s | 43.7 s |
+| signoff/pf_bias.toml | SIGNOFF PASS | 12.2 s | 58.5 s |
+| signoff/pf_core.toml | SIGNOFF PASS | 105.8 s | 412.5 s |
+| signoff/pf_lobuf.toml | SIGNOFF PASS | 17.2 s | 83.9 s |
+| signoff/potash_front.toml | SIGNOFF PASS | 1,501.0 s | 9,696.3 s |
 
-CPU time depends on the machine. The clean-clone run of bc52b6d took 11,167 CPU s and 1,881 s on
-the machine of an earlier session, where pf_core.toml alone took 469 CPU s against 208 s here, and
-the clean-clone run of 9066a0d took 6,858 CPU s on a third machine. A machine as slow as the first
-would put this run near 11,000 CPU s, over the budget, and a 2-core machine near 45 minutes of
-wall time.
+CPU time depends on the machine. The clean-clone run of f1738da, with the same benches and corners,
+took 5,060 CPU s and 946 s on a faster machine, where pf_core.toml took 208 CPU s against 413 s
+here and the receive bench's 16 runs 2,513 s of ngspice analysis time against 4,794 s here. The
+clean-clone run of bc52b6d took 11,167 CPU s and 1,881 s on the machine of an earlier session. On
+a machine as slow as this one, a 2-core machine would need about 86 minutes of wall time.
 
 The table below gives each bench of potash_front.toml at its own corners and samples, the planted
-faults apart. The receive bench is ngspice's analysis time of its 16 runs in the CI run above. The
-others were timed after it in the same clone with /usr/bin/time around `signoff sim` of that bench
-alone, three benches at a time and the `make pll_lock` run beside them.
+faults apart, on the faster machine. The receive bench is ngspice's analysis time of its 16 runs in
+the CI run of f1738da. The others were timed after it in the same clone with /usr/bin/time around
+`signoff sim` of that bench alone, three benches at a time and the `make pll_lock` run beside them.
 
 | Bench | CPU s | Runs |
 |---|---|---|
@@ -140,7 +140,9 @@ alone, three benches at a time and the `make pll_lock` run beside them.
 | cp, lobuf, lna, bbsf, coils | 99 | four corners each (coils at tt) |
 | pll_sim, seq_sim | 10 | no corners |
 
-The PLL's benches (vco, div, cp, pll_model and pll_sim) take 720 CPU s, within their share of
-15 CPU minutes. The planted faults took 204 s of wall time in the CI run. The locked rows
+The PLL's benches (vco, div, cp, pll_model and pll_sim) take 720 CPU s on the faster machine,
+within their share of 15 CPU minutes; on a machine as slow as this one they would take about twice
+that. The planted faults took 204 s of wall time in the CI run of f1738da and 312 s in that of
+00909f5. The locked rows
 conversion_gain, wake_settle, rdy_after_settle and rdy_by name both REF phases at every corner, so
 the receive bench keeps both phases at every corner in CI (doc/failures.rst, section 6.8).
