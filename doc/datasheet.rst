@@ -203,8 +203,7 @@ row holds the power budget's 3.0 mA within 10 % at tt.
 ----------
 
 The LNA's input match and noise figure at tt are plotted below from the
-model bench's block run, which holds the extracted core. The match is read
-with the mixer gates as the balun's only load.
+model bench's block run, which holds the extracted core.
 
 .. image:: lna_s11_nf.png
 
@@ -293,8 +292,8 @@ Wake-up from time constants, latest REF phase                    151.3 ns
 
 The LNA's gain is referred to the source EMF and the chain's conversion gain
 to half of it, so the three stage gains add up to 6.02 dB less than the
-chain's. With nominal devices the double-balanced mixer cancels its LO feedthrough,
-so the LO figures above sit at the numerical floor. The offset with mismatch
+chain's. With nominal devices the double-balanced mixer cancels its LO
+feedthrough, so the LO figures above sit at the numerical floor. The offset with mismatch
 is the offset bench's (row bb_offset_sigma).
 
 Two-tone transistor runs are too long for CI. ``make twotone`` runs the

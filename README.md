@@ -143,6 +143,6 @@ the CI run of f1738da. The others were timed after it in the same clone with /us
 The PLL's benches (vco, div, cp, pll_model and pll_sim) take 720 CPU s on the faster machine,
 within their share of 15 CPU minutes; on a machine as slow as this one they would take about twice
 that. The planted faults took 204 s of wall time in the CI run of f1738da and 312 s in that of
-00909f5. The locked rows
-conversion_gain, wake_settle, rdy_after_settle and rdy_by name both REF phases at every corner, so
-the receive bench keeps both phases at every corner in CI (doc/failures.rst, section 6.8).
+00909f5. The locked rows conversion_gain, wake_settle, rdy_after_settle and rdy_by name both REF
+phases at every corner, so the receive bench keeps both phases at every corner in CI
+(doc/failures.rst, section 6.8).
